@@ -1,0 +1,59 @@
+# skybiasgen
+
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all wakeup netlists test crossings clean
+
+# Run the wake-up testbench at the typical corner
+all: wakeup
+
+wakeup: netlists
+	$(SIGNOFF) sim signoff/skybiasgen.toml wakeup --corner tt
+
+# Write the regular core array from its generator
+netlists: circuits/sbg_core.spice
+
+circuits/sbg_core.spice: scripts/gen_core.tcl
+	tclsh scripts/gen_core.tcl 16 $@
+
+# Rebuild, sign off every configuration, then list what is still open
+test:
+	mkdir -p build
+	tclsh scripts/gen_core.tcl 16 circuits/sbg_core.spice
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1; code=$$?; \
+	  cat build/signoff-run.log; \
+	  last=$$(tail -n 1 build/signoff-run.log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "== $$config did not end in PASS or OPEN (exit $$code)"; status=1 ;; \
+	  esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
+
+# Crossings that the locked corners leave out, run outside CI and recorded in doc/crossings.rst
+CROSS := tclsh scripts/crossing.tcl
+crossings:
+	mkdir -p build/crossings
+	{ \
+	for bench in wakeup startup; do \
+	  $(CROSS) ff_cold $$bench ff wcs 0 1.32 1.32; \
+	  $(CROSS) ss_hot $$bench ss bcs 85 1.08 1.08; \
+	  $(CROSS) ff_hot_low $$bench ff bcs 85 1.08 1.08; \
+	done; \
+	$(CROSS) pd_low_ctl pdcur ff bcs 85 1.32 1.08; \
+	$(CROSS) load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u; \
+	$(CROSS) load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u; \
+	for seed in $$(seq 1 30); do \
+	  $(CROSS) ss_cold_mismatch wakeup ss wcs 0 1.08 1.08 $$seed; \
+	done; \
+	} 2>&1 | tee build/crossings/summary.txt | grep -v ': running in'

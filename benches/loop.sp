@@ -1,0 +1,90 @@
+skybiasgen core loop phase margin
+
+.include benches/fixture.spice
+
+* Mirrors circuits/skybiasgen.spice net for net, except that the OTA output is the
+* port OUT, apart from VG, so the probe can sit in the break. Keep the two in step.
+.subckt skybiasgen_open VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG
+xcore VA VB VSS sbg_core
+xota VB VA OUT IBN VDD VSS sbg_ota
+xmirror VG VA VB IBN VDD sbg_mirror
+xstartup PD VG VA IBN VDD VSS sbg_startup
+xout VG IOUT0 IOUT1 IOUT2 IOUT3 VDD sbg_outbank
+cwvg VG VSS 40f
+cwva VA VSS 15f
+cwvb VB VSS 15f
+cwibn IBN VSS 10f
+cwpd PD VSS 5f
+.ends
+
+* supplies
+vdd vdd 0 {vdd}
+vctl vctl 0 {vdd_ctl}
+
+* PD held low
+vin in 0 0
+xdrv in pd vctl tb_pd_driver
+
+* block, output probes and next-stage loads
+xdut vdd 0 pd iout0 iout1 iout2 iout3 out vg skybiasgen_open
+vm0 iout0 o0 0
+vm1 iout1 o1 0
+vm2 iout2 o2 0
+vm3 iout3 o3 0
+xl0 o0 tb_load
+xl1 o1 tb_load
+xl2 o2 tb_load
+xl3 o3 tb_load
+
+* probe at the break, series voltage and shunt current injection
+vinj vg out dc 0 ac 1
+iinj 0 out dc 0 ac 0
+
+* The operating point does not converge from zero. The nodeset only guides it, and the
+* branch current is checked below.
+.nodeset v(vg)=0.685 v(out)=0.685 v(xdut.va)=0.647 v(xdut.vb)=0.647
+
+.option method=gear reltol=1e-4
+.save v(out) v(vg) i(vinj) i(vm0)
+
+.control
+op
+let iop = i(vm0)
+let iop_ua = iop * 1e6
+echo "loop operating point: IOUT0 $&iop_ua uA"
+
+* voltage injection
+ac dec 50 10 1g
+let tv = -v(out)/v(vg)
+
+* current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 50 10 1g
+let ifwd = -i(vinj)
+let ti = (1 - ifwd)/ifwd
+
+* combine the two runs
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+let t0_db = db(t[0])
+let t0_deg = tph[0]
+echo "loop gain at 10 Hz: $&t0_db dB, $&t0_deg deg"
+
+* refuse the zero-current state and a loop that is not negative feedback
+if op1.iop gt 5u and abs(t0_deg) lt 90
+  meas ac ugf when tmag=1 fall=1
+  meas ac ph_ugf find tph at=ugf
+  let pm_deg = 180 + ph_ugf
+  let ugf_mhz = ugf/1e6
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+else
+  echo "error: no valid loop at this operating point"
+  meas ac no_loop when tmag=-1
+  let pm_deg = no_loop
+end
+.endc
+
+.end

@@ -1,0 +1,117 @@
+skybiasgen kick release point against the final branch current
+
+.include circuits/skybiasgen.spice
+.include benches/fixture.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vctl vctl 0 {vdd_ctl}
+
+* whole block, woken at 1 us, for the final branch current
+vin in 0 pwl(0 {vdd_ctl} 1u {vdd_ctl} 1.02u 0)
+xdrv in pd vctl tb_pd_driver
+xdut vdd 0 pd iout0 iout1 iout2 iout3 skybiasgen
+xl0 iout0 tb_load
+xl1 iout1 tb_load
+xl2 iout2 tb_load
+xl3 iout3 tb_load
+
+* start-up cell on its own core, with VG ramped slowly through the release
+* The OTA only loads IBN and the core here; its output goes to a dummy load.
+vpd_start pd_start 0 0
+vg vg 0 pwl(0 {vdd} 1u {vdd})
+xcore va_core vb 0 sbg_core
+vpa va va_core 0
+xmirror vg va vb ibn vdd sbg_mirror
+xota vb va_core ota_out ibn vdd 0 sbg_ota
+cota ota_out 0 1p
+xstart pd_start vg va_core ibn vdd 0 sbg_startup
+
+.option method=gear reltol=1e-4
+.csparam vsupply={vdd}
+.csparam vcontrol={vdd_ctl}
+.save i(vpa) v(xstart.kick_g) v(xdut.vg) @n.xdut.xmirror.xma.nsg13_lv_pmos[ids]
+
+.control
+* Three sigma of each independent error, as threshold shifts:
+* copy against MA 1.4 mV, comparator 4.5 mV, OTA 1.9 mV, MB against MA 1.65 mV.
+let shift_copy = 0.0014
+let shift_comparator = 0.0045
+let shift_ota = 0.0019
+let shift_mb = 0.00165
+let low = 1000
+let high = 0
+let trip = vector(3)
+let final = vector(3)
+let vg_final = 0
+
+foreach temp_c 0 85
+  option temp = $temp_c
+
+  * final branch current of the whole block, nominal, OTA shifted, MB shifted
+  alter @vg[pwl] = [ 0 $&vsupply 1u $&vsupply ]
+  alter @vin[pwl] = [ 0 $&vcontrol 1u $&vcontrol 1.02u 0 ]
+  let run = 0
+  while run < 3
+    let shift_a = (run = 1) * shift_ota
+    let shift_b = (run = 2) * shift_mb
+    alter @n.xdut.xota.xm1.nsg13_lv_nmos[delvto] = $&shift_a
+    alter @n.xdut.xmirror.xmb.nsg13_lv_pmos[delvto] = $&shift_b
+    tran 2n 5u uic
+    meas tran ifinal avg @n.xdut.xmirror.xma.nsg13_lv_pmos[ids] from=4u to=5u
+    meas tran vgfinal avg v(xdut.vg) from=4u to=5u
+    let const.final[const.run] = ifinal
+    if run = 0
+      let const.vg_final = vgfinal
+    end
+    setplot const
+    let run = run + 1
+  end
+  alter @n.xdut.xota.xm1.nsg13_lv_nmos[delvto] = 0
+  alter @n.xdut.xmirror.xmb.nsg13_lv_pmos[delvto] = 0
+
+  * branch current where the kick lets go, nominal, copy shifted, comparator shifted
+  * The ramp runs from 120 mV above the final VG to 20 mV below it in 40 us, slowly
+  * enough that the comparator's delay moves the release by less than 0.5 %.
+  let vg_start = vg_final + 0.12
+  let vg_stop = vg_final - 0.02
+  alter @vin[pwl] = [ 0 $&vcontrol 1u $&vcontrol ]
+  alter @vg[pwl] = [ 0 $&vg_start 2u $&vg_start 42u $&vg_stop ]
+  let run = 0
+  while run < 3
+    let shift_a = (run = 1) * shift_copy
+    let shift_b = (run = 2) * shift_comparator
+    alter @n.xstart.xms.nsg13_lv_pmos[delvto] = $&shift_a
+    alter @n.xstart.xcn2.nsg13_lv_nmos[delvto] = $&shift_b
+    tran 10n 42u uic
+    meas tran itrip find i(vpa) when v(xstart.kick_g)=0.5 fall=1
+    let const.trip[const.run] = itrip
+    setplot const
+    let run = run + 1
+  end
+  alter @n.xstart.xms.nsg13_lv_pmos[delvto] = 0
+  alter @n.xstart.xcn2.nsg13_lv_nmos[delvto] = 0
+
+  * worst release point, the linear sum of the shifts
+  let dcopy = abs(trip[1] - trip[0])
+  let dcomp = abs(trip[2] - trip[0])
+  let dfinal = abs(final[1] - final[0]) + abs(final[2] - final[0])
+  let nominal = trip[0] / final[0] * 100
+  let early = (trip[0] - dcopy - dcomp) / (final[0] + dfinal) * 100
+  let late = (trip[0] + dcopy + dcomp) / (final[0] - dfinal) * 100
+  echo "release at $temp_c C: nominal $&nominal %, three-sigma $&early to $&late %"
+  if early lt low
+    let low = early
+  end
+  if late gt high
+    let high = late
+  end
+end
+
+let low_pct = low
+let high_pct = high
+echo "low_pct = $&low_pct"
+echo "high_pct = $&high_pct"
+.endc
+
+.end

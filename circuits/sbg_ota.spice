@@ -1,0 +1,20 @@
+* Core loop OTA
+
+.subckt sbg_ota INP INN OUT IBN VDD VSS
+
+* input pair: 80 um2 each keeps the offset sigma near 0.7 mV
+xm1 dp INP tail VSS sg13_lv_nmos w=10u l=8u ng=1
+xm2 OUT INN tail VSS sg13_lv_nmos w=10u l=8u ng=1
+
+* load at the branch mirror's current density (W/L 2 at 2.5 uA), so OUT rests at VG
+xm3 dp dp VDD VDD sg13_lv_pmos w=8u l=4u ng=1
+xm4 OUT dp VDD VDD sg13_lv_pmos w=8u l=4u ng=1
+
+* tail, 5 uA mirrored 1:1 from MC through the IBN diode
+xm5 IBN IBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+xm6 tail IBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+
+* estimated wire loads, ideal
+cwdp dp VSS 5f
+cwtail tail VSS 5f
+.ends

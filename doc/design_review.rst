@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, and
+again where the first cut changed it. Reviewers had only the specification and the
+plan, worked concrete cases at the worst corner, and reported only faults that they
+could show. The tables keep each fault, its severity, what was done, and the row or
+recorded run that covers it. Rows are the limits file's; runs of ``make crossings`` are
+recorded in ``doc/crossings.rst``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Drift at tt and ss_cold with Rb/Ra of 10. The kit's npn gives VBE falling by
+       about 1.4 mV/K and dVBE growing faster than T, so core drift alone reached 1.2 to
+       2.8 % against the 2.5 % limit.
+     - high
+     - Rb/Ra set on the kit's model: 16 unit segments for each Rb and 2 for Ra (8.0),
+       confirmed by the temperature sweep of the whole block.
+     - drift and drift_typ rows
+   * - 2
+     - Wake-up at ss_cold with the kick released at 30 to 45 % of the final current.
+       Both npn are still off, VB - VA is under 0.3 mV, and a small adverse OTA offset
+       takes the core back to zero.
+     - high
+     - The kick holds until the npn carry 20 % of the branch current, sensed against a
+       replica of Rb, which is 60 % (85 C) to 77 % (0 C) of the final current at every
+       corner.
+     - wakeup and startup rows; crossings ff_cold, ss_hot, ff_hot_low; 30 mismatch
+       samples of wakeup at ss_cold
+   * - 3
+     - Mismatch at tt, 30 samples. The first budget summed to 1.8 to 1.9 %, which reads
+       above 2.0 % in 16 to 30 % of 30-sample draws.
+     - medium
+     - QA of 8 units and QB of 64, OTA input devices of 80 um2, load devices of 32 um2,
+       PMOS units of 32 um2.
+     - mismatch row; phase_margin row
+   * - 4
+     - Iout at ff_hot with best-case rppd reached 11.4 to 11.55 uA against 11.5 uA.
+     - medium
+     - Rb/Ra from the kit's model and long-channel PMOS units. Iout at ff_hot is
+       11.11 uA.
+     - iout row; crossings load_035 and load_075
+   * - 5
+     - PD high at 1.08 V from the control logic while VDD is 1.32 V at ff_hot. An
+       ordinary first inverter passes 100 nA.
+     - medium
+     - The first PD inverter has a 0.15/8 um PMOS.
+     - pd_current row; crossing pd_low_ctl
+   * - 6
+     - Active current booked the OTA at 7.5 uA, but MC and the tail draw 10 uA.
+     - low
+     - Budget corrected.
+     - active_current row
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - The wake-up testbench of the plan starts from a DC solution with PD high, so a
+       sense node that holds the "npn conducting" level as stored charge after an active
+       period is never exercised. Such a block would stay at zero current after its
+       second wake.
+     - high
+     - The wakeup testbench wakes twice, the second time after 1 us of power-down, and
+       prints the worse time. The start-up cell resets its sense to "npn off" and holds
+       the kick gate low while PD is high.
+     - wakeup row
+   * - 8
+     - The kick's lower release limit of 50 % ignored MA/MB mismatch. In the dead zone
+       VA and VB are I Rb, so a three-sigma MA/MB mismatch (2.1 % of current, 12 mV at
+       half current) exceeds the npn signal there.
+     - high
+     - The release is held at 55 % or more including mismatch: 60.5 % at 85 C
+       nominal and 56.2 % with three-sigma shifts of the sense copy, comparator, OTA and
+       MB summed. A 1 pF capacitor at VG damps the ring after the kick, which otherwise
+       fell back below the release point with MB off MA.
+     - release_low row; wakeup_imbalance row (ss_cold, MB 2.5 mV either side of MA)
+
+Review of the first cut's start-up changes
+------------------------------------------
+
+The first cut changed the plan's start-up cell: a kick of 7 to 14 uA instead of 20 to
+50 uA, a comparator with a second stage and an always-on keep, and 1 pF at VG. A
+reviewer with only the specification, the plan and the change worked the release
+window, the kick, power-down, active current, wake-up time and the loading of VG and VA
+at ss_cold, ff_hot and the crossings, by hand on single-device simulations of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Release at 0 C at ss_cold: 80.5 % nominal, and 84.8 to 85.7 % with three sigma
+       of the comparator (13 mV), the sense copy against MA (2.0 mV, left out of the
+       change's budget) and the spread of the final current (also left out), against
+       the 85 % limit.
+     - medium
+     - Comparator pair and load of 16 um2 a device (4.5 mV at three sigma), a copy of
+       64 um2 (1.4 mV), and the tap moved to 25.5 of 32 segments. The release row now
+       sums three sigma of the copy, comparator, OTA and MB linearly: 56.2 to 83.3 %
+       at the three corners. The npn area and the replica resistors are not in the sum.
+     - release_low and release_high rows
+
+The reviewer worked these cases and found that they held: the lower end of the window
+at 85 C (57 to 58 % with three sigma), the kick letting go at every corner (68 mV of
+tap above VA when settled, against about 31 mV of offsets), the comparator's input
+range and tail current at the release, the kick asserting at zero current and on a VDD
+ramp, the reset in power-down and the wake after an active period, power-down current
+(about 76 nA with PD at 1.08 V and VDD at 1.32 V), active current (37.4 uA), wake-up time
+(0.65 us or less by hand), the loading of VG and VA after the wake, and phase margin with
+the 1 pF.

@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each failure below was met while the first cut was built, in a transient of the whole
+block or of the start-up cell with the core, at the corner named. Those runs were
+scratch decks that are not kept; the testbench or row that now covers each case is named.
+
+Comparator output drove the kick directly
+-----------------------------------------
+
+At tt the block settled at 14.4 uA with VB 47 mV above VA. The comparator's output can
+fall no lower than its tail node, about 0.39 V, so the kick NMOS stayed half on and
+pulled VG against the OTA. A second stage (a PMOS on the comparator output and an NMOS
+sink mirrored from IBN) now drives the kick gate from rail to rail. Covered by the
+wakeup and iout_typ rows.
+
+Keep current larger than the comparator tail
+--------------------------------------------
+
+The weak pull that holds the sense at "npn off" at zero current was one NMOS of
+0.15/12 um with its gate at VDD. It carries 1.9 uA, more than the comparator tail
+(1.25 uA then), so the kick came back at full current and the block oscillated between
+2 and 40 uA at tt. The keep is now two 0.15/40 um devices in series (about 0.2 uA) and
+the tail is 2.5 uA. Covered by the wakeup row.
+
+Kick too strong for the sense delay
+-----------------------------------
+
+A kick of about 30 uA (three resistor segments) drove the branch current to 35 to
+65 uA before the sense let go, and the loop then rang back into the dead zone, where the
+kick fired again, in a limit cycle at tt. The kick is now bounded by eight segments
+(7 uA at ss_cold, 10 uA at tt, 14 uA at ff_hot), below the plan's 20 to 50 uA. Covered
+by the wakeup row at every corner.
+
+Long gates on the kick gate
+---------------------------
+
+With the keep's two 0.15/40 um gates on the kick gate node, about 100 fF, the kick took
+80 ns to turn off and the current overshot to 20 uA. The long pair now hangs from the
+sense node with its gates on pdk, and only the switch sits on the kick path. Covered
+by the wakeup row.
+
+Power-down current at ff_hot
+----------------------------
+
+The first cut drew 180 nA at ff_hot with PD high against the 100 nA limit. The leaks
+were the comparator load (its gate floated a threshold below VDD), the kick gate
+driver, and the kick enable switch at minimum length. The load gate is now parked at
+VDD, the kick gate is held at VSS with its driver switched off, and the enable switch
+is 0.5 um long. The keep pair then leaked 80 nA through its 12 um2 of gate at VDD, so
+its gates moved to pdk, which is low in power-down. The figure is now 73 nA. Covered by
+the pd_current row.
+
+Release too low at 85 C
+-----------------------
+
+With the tap at 28 of 32 replica segments, the kick let go at 56 % of the final current
+at 85 C (tt, ss and ff alike), inside the 55 % margin once comparator offset is added.
+At 85 C the npn carry a larger share of the branch current when settled, so a fixed
+share releases earlier. The tap at 25 of 32 gives 62 % at 85 C and 80 % at 0 C. Covered
+by the wakeup rows and the wakeup_imbalance row.
+
+Ring after the kick with MB off MA
+----------------------------------
+
+At ss_cold with the MB threshold 2.5 mV below MA's (three sigma of MA against MB), the
+block cycled between 6 and 16 uA: after the kick let go the loop undershot below the
+release point and the kick fired again. A 1 pF cap_cmim from VG to VDD damps the ring,
+and the block then woke at 9 sigma of imbalance too. Covered by the wakeup_imbalance
+row.
+
+The same capacitor raised the phase margin that the loop testbench reads from 46.4 deg
+(ss_cold) and 48.4 deg (tt) to 60.9 and 61.6 deg, against the 50 deg limit. The VG pole
+had been too close to the VA and VB poles near 10 MHz. Covered by the phase_margin row.
+
+Release window too wide with mismatch
+-------------------------------------
+
+Once every mismatch term was booked, the release at 0 C at ss_cold came to 84.8 to
+85.7 % of the final current at three sigma, against 85 %. The comparator (2 um2 devices)
+and the sense copy (half of MA's area) were the largest sense terms, and the tap at 25 of
+32 segments sat the nominal window at 62 to 80 %. The comparator devices are now 16 um2,
+the copy 64 um2, and the tap sits in a split segment at 25.5 of 32, so the window is
+60.5 to 77 % nominal and 56.2 to 83.3 % with the shifts summed (release rows, every
+corner).
