@@ -8,7 +8,8 @@ xinv1p pdb PD VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
 xinv1n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xinv2p pdi pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xinv2n pdi pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xinv3p pdk pdi VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* pdk rises slowly into the keep's 18 um2 of gate; a fast edge there stopped ngspice on "timestep too small"
+xinv3p pdk pdi VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 xinv3n pdk pdi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * power-down pulls
@@ -100,6 +101,9 @@ xrk7 rk_7 rk_8 VSS rppd w=1u l=26.2u
 xrk8 rk_8 VSS VSS rppd w=1u l=26.2u
 
 * estimated wire loads, ideal
+cwpdb pdb VSS 3f
+cwpdi pdi VSS 3f
+cwpdk pdk VSS 5f
 cwsense sense VSS 3f
 cwkick kick_g VSS 3f
 cwtap tap VSS 5f
