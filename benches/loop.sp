@@ -40,14 +40,14 @@ xl3 o3 tb_load
 vinj vg out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 
-* The operating point does not converge from zero. The nodeset only guides it, and the
-* branch current is checked below.
-.nodeset v(vg)=0.685 v(out)=0.685 v(xdut.va)=0.647 v(xdut.vb)=0.647
-
 .option method=gear reltol=1e-4
 .save v(out) v(vg) i(vinj) i(vm0)
 
 .control
+* Take every operating point from 500 us of transient from zero, in which the start-up
+* wakes the block. Newton iterations stop on NaN in the npn self-heating at some corners.
+* At tt this reads 67.8 deg, against 67.3 deg from a Newton operating point from a nodeset.
+optran 0 0 0 50n 500u 0
 op
 let iop = i(vm0)
 let iop_ua = iop * 1e6

@@ -83,3 +83,16 @@ and the sense copy (half of MA's area) were the largest sense terms, and the tap
 the copy 64 um2, and the tap sits in a split segment at 25.5 of 32, so the window is
 60.5 to 77 % nominal and 56.2 to 83.3 % with the shifts summed (release rows, every
 corner).
+
+Operating point of the loop testbench
+-------------------------------------
+
+After the PD buffer gained its third inverter, the loop testbench's Newton operating
+point failed at tt and at ff_hot, whatever nodeset it was given: the npn self-heating
+returned NaN during the iterations, and ngspice's own transient fallback stopped on
+"timestep too small". The same ramp stopped the drift sweep at one ff_hot temperature
+until the keep gate's edge was slowed. The loop testbench now takes its operating point
+from 500 us of transient from zero (optran), in which the start-up wakes the block. At
+tt that gives 67.8 deg against 67.3 deg from a Newton operating point that converged from
+a nodeset, and a 20 us transient gave 69.1 deg, so some slow internal state is still
+settling. Covered by the phase_margin row.
