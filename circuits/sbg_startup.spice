@@ -73,9 +73,15 @@ xct ctail IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 * hold sense low at zero current, and reset it in power-down
 * An always-on pull of about 0.15 uA, far below the tail, makes zero current read as "npn off", so the kick asserts.
 * The stack is gated by pdk, because long gates at VDD leak about 7 nA/um2 at the fast corner in power-down.
-xkeep1 sense pdk keep_1 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xkeep2 keep_1 pdk keep_2 VSS sg13_lv_nmos w=0.15u l=40u ng=1
-xkeep3 keep_2 pdk VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1
+* Eight 15 um devices stand in for three of 40 um, on which ngspice stopped on "timestep too small" as PD fell.
+xkeep1 sense pdk keep_1 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep2 keep_1 pdk keep_2 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep3 keep_2 pdk keep_3 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep4 keep_3 pdk keep_4 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep5 keep_4 pdk keep_5 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep6 keep_5 pdk keep_6 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep7 keep_6 pdk keep_7 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xkeep8 keep_7 pdk VSS VSS sg13_lv_nmos w=0.15u l=15u ng=1
 xrst sense pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * second stage to rail levels

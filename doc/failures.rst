@@ -96,3 +96,14 @@ from 500 us of transient from zero (optran), in which the start-up wakes the blo
 tt that gives 67.8 deg against 67.3 deg from a Newton operating point that converged from
 a nodeset, and a 20 us transient gave 69.1 deg, so some slow internal state is still
 settling. Covered by the phase_margin row.
+
+Transient stops at the keep gate
+--------------------------------
+
+With the keep built from three NMOS of 0.15/40 um, ngspice stopped on "timestep too
+small" at the node that drives their gates, 8 to 28 ns after PD fell, in a few of the
+many wakes of the drift sweep (ff_hot) and the release testbench (tt). Which wake failed
+changed with the run's history, and a slower edge on that node did not cure it. The
+keep is now eight devices of 0.15/15 um in series, with the same current and gate area,
+and no run has stopped there since. Covered by every row whose testbench wakes the
+block.
