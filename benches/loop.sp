@@ -46,7 +46,7 @@ iinj 0 out dc 0 ac 0
 .control
 * Take every operating point from 500 us of transient from zero, in which the start-up
 * wakes the block. Newton iterations stop on NaN in the npn self-heating at some corners.
-* At tt this reads 67.8 deg, against 67.3 deg from a Newton operating point from a nodeset.
+* On an earlier start-up cell this read 0.5 deg above a Newton operating point from a nodeset.
 optran 0 0 0 50n 500u 0
 op
 let iop = i(vm0)

@@ -8,7 +8,8 @@ xinv1p pdb PD VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
 xinv1n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xinv2p pdi pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xinv2n pdi pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* pdk rises slowly into the keep's 18 um2 of gate; a fast edge there stopped ngspice on "timestep too small"
+* pdk rises slowly into the keep's 18 um2 of gate, and carries no wire-load estimate beside it,
+* because with 5 fF there ngspice stopped on "timestep too small" in some wakes
 xinv3p pdk pdi VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 xinv3n pdk pdi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -73,7 +74,6 @@ xct ctail IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 * hold sense low at zero current, and reset it in power-down
 * An always-on pull of about 0.15 uA, far below the tail, makes zero current read as "npn off", so the kick asserts.
 * The stack is gated by pdk, because long gates at VDD leak about 7 nA/um2 at the fast corner in power-down.
-* Eight 15 um devices stand in for three of 40 um, on which ngspice stopped on "timestep too small" as PD fell.
 xkeep1 sense pdk keep_1 VSS sg13_lv_nmos w=0.15u l=15u ng=1
 xkeep2 keep_1 pdk keep_2 VSS sg13_lv_nmos w=0.15u l=15u ng=1
 xkeep3 keep_2 pdk keep_3 VSS sg13_lv_nmos w=0.15u l=15u ng=1
@@ -109,7 +109,6 @@ xrk8 rk_8 VSS VSS rppd w=1u l=26.2u
 * estimated wire loads, ideal
 cwpdb pdb VSS 3f
 cwpdi pdi VSS 3f
-cwpdk pdk VSS 5f
 cwsense sense VSS 3f
 cwkick kick_g VSS 3f
 cwtap tap VSS 5f

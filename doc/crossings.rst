@@ -4,7 +4,7 @@ Crossing runs
 The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and
 high supply. The runs below take the other pairings that the specification's ranges
 allow, on the schematic, outside CI. They were made by ``make crossings`` on the
-circuits of commit 2e7a147 (``scripts/crossing.tcl`` writes each deck from the
+circuits of commit COMMIT (``scripts/crossing.tcl`` writes each deck from the
 testbench and the kit's corner sections, and ``build/crossings/summary.txt`` keeps the
 printed figures). Every run below ran to its end, and none missed a limit.
 
@@ -38,7 +38,7 @@ printed figures). Every run below ran to its end, and none missed a limit.
      - 85 C
      - 1.08 V
      - wakeup, startup
-     - 11.14 uA, wake-up 0.39 us; start-up 11.14 uA
+     - 11.14 uA, wake-up 0.38 us; start-up 11.14 uA
    * - pd_low_ctl
      - ff
      - best case
@@ -66,7 +66,7 @@ printed figures). Every run below ran to its end, and none missed a limit.
      - 0 C
      - 1.08 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.93 to 9.59 uA, wake-up 0.54 us at the most
+     - every output of every seed 8.93 to 9.56 uA, wake-up 0.53 us at the most
 
 The release point of the kick over 0 and 85 C, with three-sigma shifts of the sense
 copy, comparator, OTA and MB, is a row of its own (release_low and release_high) and

@@ -122,7 +122,7 @@ at ss_cold, ff_hot and the crossings, by hand on single-device simulations of th
      - medium
      - Comparator pair and load of 16 um2 a device (4.5 mV at three sigma), a copy of
        64 um2 (1.4 mV), and the tap moved to 25.5 of 32 segments. The release row now
-       sums three sigma of the copy, comparator, OTA and MB linearly: 56.2 to 83.3 %
+       sums three sigma of the copy, comparator, OTA and MB linearly: 56.2 to 83.2 %
        at the three corners. The npn area and the replica resistors are not in the sum.
      - release_low and release_high rows
 

@@ -81,7 +81,7 @@ Once every mismatch term was booked, the release at 0 C at ss_cold came to 84.8 
 and the sense copy (half of MA's area) were the largest sense terms, and the tap at 25 of
 32 segments sat the nominal window at 62 to 80 %. The comparator devices are now 16 um2,
 the copy 64 um2, and the tap sits in a split segment at 25.5 of 32, so the window is
-60.5 to 77 % nominal and 56.2 to 83.3 % with the shifts summed (release rows, every
+60.5 to 77 % nominal and 56.2 to 83.2 % with the shifts summed (release rows, every
 corner).
 
 Operating point of the loop testbench
@@ -100,10 +100,12 @@ settling. Covered by the phase_margin row.
 Transient stops at the keep gate
 --------------------------------
 
-With the keep built from three NMOS of 0.15/40 um, ngspice stopped on "timestep too
-small" at the node that drives their gates, 8 to 28 ns after PD fell, in a few of the
-many wakes of the drift sweep (ff_hot) and the release testbench (tt). Which wake failed
-changed with the run's history, and a slower edge on that node did not cure it. The
-keep is now eight devices of 0.15/15 um in series, with the same current and gate area,
-and no run has stopped there since. Covered by every row whose testbench wakes the
-block.
+ngspice stopped on "timestep too small" at the node that drives the keep's gates, 8 to
+28 ns after PD fell, in a few of the many wakes of the drift sweep (ff_hot), the release
+testbench (tt), the crossing run ff_cold and two of the 30 mismatch seeds at ss_cold.
+Which wake failed changed with the run's history. A slower edge on that node and a keep
+of eight 0.15/15 um devices in place of three of 0.15/40 um did not cure it. Leaving out
+the estimated 5 fF wire load on that node did: with it the crossing runs stopped three
+times, and without it no run of CI or of ``make crossings`` has stopped. The node is a
+short route inside the cell, and the keep's own 18 um2 of gate dwarfs the estimate.
+Covered by every row whose testbench wakes the block.
