@@ -4,7 +4,7 @@ Crossing runs
 The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and
 high supply. The runs below take the other pairings that the specification's ranges
 allow, on the schematic, outside CI. They were made by ``make crossings`` on the
-circuits of commit COMMIT (``scripts/crossing.tcl`` writes each deck from the
+circuits of commit 888fa2c (``scripts/crossing.tcl`` writes each deck from the
 testbench and the kit's corner sections, and ``build/crossings/summary.txt`` keeps the
 printed figures). Every run below ran to its end, and none missed a limit.
 
