@@ -55,7 +55,7 @@ starts on a VDD ramp.
 
 Every figure below comes from the schematic (transistors with estimated wire loads;
 nothing is drawn yet), in the run `signoff run signoff/skybiasgen.toml` that `.ci/run`
-made on a clean clone of commit 98dbf59. That run ended in SIGNOFF OPEN, with the model row
+made on a clean clone of commit de165f0. That run ended in SIGNOFF OPEN, with the model row
 pending.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 1.08 V, 0 C),
@@ -68,7 +68,7 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Drift over 0 to 85 C (drift) | 2.5 % (1 % stretch at tt) | 0.86 % | 0.95 % | 0.72 % |
 | Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.42 % | 0.50 % | 0.22 % |
 | Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0154 | | |
-| Phase margin (phase_margin) | 50 deg | 69.8 deg | 67.8 deg | 68.4 deg |
+| Phase margin (phase_margin) | 50 deg | 70.2 deg | 68.1 deg | 68.4 deg |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 72 nA |
 | Active current less outputs (active_current) | 50 uA at tt | 38.0 uA | | |
 | Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA |
@@ -95,7 +95,7 @@ Install what CI uses and run the tests (`make test`: rebuild the core netlist, r
 
     .ci/run
 
-`make crossings` runs the recorded crossing runs, about 20 minutes.
+`make crossings` repeats the recorded crossing runs, in about 15 minutes.
 
 ## Files
 
