@@ -1,21 +1,7 @@
 skybiasgen core loop phase margin
 
+.include circuits/skybiasgen.spice
 .include benches/fixture.spice
-
-* Mirrors circuits/skybiasgen.spice net for net, except that the OTA output is the
-* port OUT, apart from VG, so the probe can sit in the break. Keep the two in step.
-.subckt skybiasgen_open VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG
-xcore VA VB VSS sbg_core
-xota VB VA OUT IBN VDD VSS sbg_ota
-xmirror VG VA VB IBN VDD sbg_mirror
-xstartup PD VG VA IBN VDD VSS sbg_startup
-xout VG IOUT0 IOUT1 IOUT2 IOUT3 VDD sbg_outbank
-cwvg VG VSS 40f
-cwva VA VSS 15f
-cwvb VB VSS 15f
-cwibn IBN VSS 10f
-cwpd PD VSS 5f
-.ends
 
 * supplies
 vdd vdd 0 {vdd}

@@ -30,7 +30,7 @@ xstart pd_start vg va_core ibn vdd 0 sbg_startup
 .option method=gear reltol=1e-4
 .csparam vsupply={vdd}
 .csparam vcontrol={vdd_ctl}
-.save i(vpa) v(xstart.kick_g) v(xdut.vg) @n.xdut.xmirror.xma.nsg13_lv_pmos[ids]
+.save i(vpa) v(xstart.kick_g) v(xdut.vg) @n.xdut.xblock.xmirror.xma.nsg13_lv_pmos[ids]
 
 .control
 * Three sigma of each independent error, as threshold shifts:
@@ -55,10 +55,10 @@ foreach temp_c 0 85
   while run < 3
     let shift_a = (run = 1) * shift_ota
     let shift_b = (run = 2) * shift_mb
-    alter @n.xdut.xota.xm1.nsg13_lv_nmos[delvto] = $&shift_a
-    alter @n.xdut.xmirror.xmb.nsg13_lv_pmos[delvto] = $&shift_b
+    alter @n.xdut.xblock.xota.xm1.nsg13_lv_nmos[delvto] = $&shift_a
+    alter @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[delvto] = $&shift_b
     tran 2n 5u uic
-    meas tran ifinal avg @n.xdut.xmirror.xma.nsg13_lv_pmos[ids] from=4u to=5u
+    meas tran ifinal avg @n.xdut.xblock.xmirror.xma.nsg13_lv_pmos[ids] from=4u to=5u
     meas tran vgfinal avg v(xdut.vg) from=4u to=5u
     let const.final[const.run] = ifinal
     if run = 0
@@ -67,8 +67,8 @@ foreach temp_c 0 85
     setplot const
     let run = run + 1
   end
-  alter @n.xdut.xota.xm1.nsg13_lv_nmos[delvto] = 0
-  alter @n.xdut.xmirror.xmb.nsg13_lv_pmos[delvto] = 0
+  alter @n.xdut.xblock.xota.xm1.nsg13_lv_nmos[delvto] = 0
+  alter @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[delvto] = 0
 
   * branch current where the kick lets go, nominal, copy shifted, comparator shifted
   * The ramp runs from 120 mV above the final VG to 20 mV below it in 40 us, slowly

@@ -24,13 +24,13 @@ xl3 o3 tb_load
 
 .option method=gear reltol=1e-4
 .csparam vsupply={vdd}
-.save v(pd) i(vm0) @n.xdut.xmirror.xma.nsg13_lv_pmos[ids] @n.xdut.xmirror.xmb.nsg13_lv_pmos[ids]
+.save v(pd) i(vm0) @n.xdut.xblock.xmirror.xma.nsg13_lv_pmos[ids] @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[ids]
 
 .control
 * MB threshold shifted by 2.5 mV either way, at least 2.1 % of current (three sigma of MA against MB)
 let worst = 0
 foreach shift 0.0025 -0.0025
-  alter @n.xdut.xmirror.xmb.nsg13_lv_pmos[delvto] = $shift
+  alter @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[delvto] = $shift
   tran 2n 8u uic
 
   * time from PD through VDD/2 until IOUT0 stays within 1 %
@@ -44,8 +44,8 @@ foreach shift 0.0025 -0.0025
   end
 
   * imbalance actually applied
-  meas tran ima avg @n.xdut.xmirror.xma.nsg13_lv_pmos[ids] from=7u to=8u
-  meas tran imb avg @n.xdut.xmirror.xmb.nsg13_lv_pmos[ids] from=7u to=8u
+  meas tran ima avg @n.xdut.xblock.xmirror.xma.nsg13_lv_pmos[ids] from=7u to=8u
+  meas tran imb avg @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[ids] from=7u to=8u
   let imbalance_pct = (imb/ima - 1) * 100
   echo "imbalance_pct = $&imbalance_pct"
   let iout_ua = ifinal * 1e6

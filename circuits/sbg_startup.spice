@@ -8,12 +8,13 @@ xinv1p pdb PD VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
 xinv1n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xinv2p pdi pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xinv2n pdi pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* pdk rises slowly into the keep's 18 um2 of gate, and carries no wire-load estimate beside it,
-* because with 5 fF there ngspice stopped on "timestep too small" in some wakes
+* pdk only gates the keep, so a small inverter serves. It carries no wire-load estimate,
+* because with 5 fF there ngspice stopped on "timestep too small" in some wakes.
 xinv3p pdk pdi VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 xinv3n pdk pdi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * power-down pulls
+* short and wide enough to hold VG at VDD against the OTA output within the PD edge
 xpug VG pdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xpdi IBN pdi VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -88,6 +89,7 @@ xrst sense pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * sense never falls below the comparator tail, about 0.4 V, so it can't drive the kick directly
 xgs gate_s pdi VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xgp kick_g sense gate_s VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* 2.5 uA from IBN, the comparator load's current density, so kick_g switches where the pair balances
 xgn kick_g IBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * hold the kick off in power-down, so nothing leaks through its gate driver
@@ -95,6 +97,7 @@ xgr kick_g pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * kick of 7 to 14 uA from VG over the corners, bounded by 8 segments
 * A stronger kick overshoots past the sense delay and the loop rings back into the dead zone.
+* both switches are small against the eight segments, which set the current
 xkick VG kick_g kick_s VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xken kick_s pdb kick_r VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xrk1 kick_r rk_2 VSS rppd w=1u l=26.2u

@@ -1,9 +1,15 @@
 * skybiasgen top
 
 .subckt skybiasgen VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3
+xblock VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 VG VG skybiasgen_open
+.ends
+
+* the block with the loop open between the OTA output and VG
+* skybiasgen closes it; the loop testbench puts its probe in the break.
+.subckt skybiasgen_open VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG
 
 xcore VA VB VSS sbg_core
-xota VB VA VG IBN VDD VSS sbg_ota
+xota VB VA OUT IBN VDD VSS sbg_ota
 xmirror VG VA VB IBN VDD sbg_mirror
 xstartup PD VG VA IBN VDD VSS sbg_startup
 xout VG IOUT0 IOUT1 IOUT2 IOUT3 VDD sbg_outbank

@@ -90,12 +90,11 @@ Operating point of the loop testbench
 After the PD buffer gained its third inverter, the loop testbench's Newton operating
 point failed at tt and at ff_hot, whatever nodeset it was given: the npn self-heating
 returned NaN during the iterations, and ngspice's own transient fallback stopped on
-"timestep too small". The same ramp stopped the drift sweep at one ff_hot temperature
-until the keep gate's edge was slowed. The loop testbench now takes its operating point
+"timestep too small" (see the next note). The loop testbench now takes its operating point
 from 500 us of transient from zero (optran), in which the start-up wakes the block. At
-tt that gives 67.8 deg against 67.3 deg from a Newton operating point that converged from
-a nodeset, and a 20 us transient gave 69.1 deg, so some slow internal state is still
-settling. Covered by the phase_margin row.
+tt, on the start-up cell of that time, it gave 67.8 deg against 67.3 deg from a Newton
+operating point that converged with more iterations, and a 20 us transient gave 69.1 deg,
+so some slow internal state is still settling after 500 us. Covered by the phase_margin row.
 
 Transient stops at the keep gate
 --------------------------------
@@ -109,3 +108,13 @@ the estimated 5 fF wire load on that node did: with it the crossing runs stopped
 times, and without it no run of CI or of ``make crossings`` has stopped. The node is a
 short route inside the cell, and the keep's own 18 um2 of gate dwarfs the estimate.
 Covered by every row whose testbench wakes the block.
+
+Release testbench
+-----------------
+
+The release testbench first swept VG at DC to find where the kick lets go. At 85 C the
+operating points failed (the npn self-heating again), so it ramps VG in a transient. A
+ramp over 20 us read the release about 2 points of final current late at 0 C, because
+the comparator's delay lets VG move on, and a 40 us ramp still about 1 point late. The
+ramp now starts 120 mV above the final VG and ends 20 mV below it in 40 us, about a
+sixth of the earlier slope. Covered by the release_low and release_high rows.

@@ -42,7 +42,8 @@ then lets go.
 | sbg_mirror | VG VA VB IBN VDD | MA and MB (16/2 um), MC of half a unit into IBN, 1 pF cap_cmim from VG to VDD |
 | sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, kick of 7 to 14 uA |
 | sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units equal to MA, dummies at both ends |
-| skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, with the estimated wire loads between the blocks |
+| skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
+| skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them, with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
 While PD is high, VG is held at VDD and IBN at VSS, so no branch conducts, and the sense
 is reset to "npn off". When PD falls, the kick pulls VG down until the npn carry 20 % of
