@@ -56,7 +56,7 @@ starts on a VDD ramp.
 
 Every figure below comes from the schematic (transistors with estimated wire loads;
 nothing is drawn yet), in the run `signoff run signoff/skybiasgen.toml` that `.ci/run`
-made on a clean clone of commit de165f0. That run ended in SIGNOFF OPEN, with the model row
+made on a clean clone of commit a889f2c. That run ended in SIGNOFF OPEN, with the model row
 pending.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 1.08 V, 0 C),
