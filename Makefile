@@ -4,24 +4,39 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all wakeup netlists test crossings clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all wakeup netlists gds extract test crossings clean
 
 # Run the wake-up testbench at the typical corner
 all: wakeup
 
-wakeup: netlists
+wakeup: netlists gds
 	$(SIGNOFF) sim signoff/skybiasgen.toml wakeup --corner tt
 
 # Write the regular core array from its generator
 netlists: circuits/sbg_core.spice
 
-circuits/sbg_core.spice: scripts/gen_core.tcl
-	tclsh scripts/gen_core.tcl 16 $@
+circuits/sbg_core.spice: scripts/gen_core.tcl scripts/sbg_core.units
+	tclsh scripts/gen_core.tcl $@
+
+# Draw the core from the same unit counts
+gds: build/gds/sbg_core.gds
+
+build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
+	$(KLAYOUT) -zz -rd out=$@ -r scripts/draw_core.py
+
+# Write the extracted core netlist that the crossing runs simulate
+extract: gds
+	$(SIGNOFF) extract signoff/sbg_core.toml sbg_core
 
 # Rebuild, sign off every configuration, then list what is still open
 test:
-	mkdir -p build
-	tclsh scripts/gen_core.tcl 16 circuits/sbg_core.spice
+	mkdir -p build/gds
+	tclsh scripts/gen_core.tcl circuits/sbg_core.spice
+	$(KLAYOUT) -zz -rd out=build/gds/sbg_core.gds -r scripts/draw_core.py
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
