@@ -40,8 +40,8 @@ segment_l = float(units["segment_l"].rstrip("u"))
 print(f"draw_core: {rb} segments for each Rb, {ra} for Ra, writing {gds_path}")
 
 # npn placement map, 8 rows of 9 active units inside a ring of dummies
-# QA sits in two rings of four about the array centre, so it shares QB's centroid
-# in both axes and sees a linear gradient as QB does.
+# QA sits at the corners of two rectangles about the array centre, so it shares
+# QB's centroid in both axes and sees a linear gradient as QB does.
 active_columns, active_rows = 9, 8
 qa_sites = {(1, 1), (7, 1), (1, 6), (7, 6), (3, 3), (5, 3), (3, 4), (5, 4)}
 columns, rows = active_columns + 2, active_rows + 2
