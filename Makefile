@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all wakeup netlists gds extract test crossings clean
+.PHONY: all wakeup netlists gds extract figures test crossings clean
 
 # Run the wake-up testbench at the typical corner
 all: wakeup
@@ -27,6 +27,12 @@ gds: build/gds/sbg_core.gds
 
 build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
 	$(KLAYOUT) -zz -rd out=$@ -r scripts/draw_core.py
+
+# Render the drawn core for the docs
+figures: doc/sbg_core.png
+
+doc/sbg_core.png: build/gds/sbg_core.gds scripts/render_core.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r scripts/render_core.py
 
 # Write the extracted core netlist that the crossing runs simulate
 extract: gds
@@ -55,20 +61,25 @@ test:
 clean:
 	rm -rf build
 
-# Crossings that the locked corners leave out, run outside CI and recorded in doc/crossings.rst
+# Crossings that the locked corners leave out, run outside CI on the extracted core
+# and recorded in doc/crossings.rst. Every run goes ahead, and a failed one fails the target at the end.
 CROSS := tclsh scripts/crossing.tcl
-crossings:
+crossings: extract
+	rm -rf build/crossings
 	mkdir -p build/crossings
 	{ \
 	for bench in wakeup startup; do \
-	  $(CROSS) ff_cold $$bench ff wcs 0 1.32 1.32; \
-	  $(CROSS) ss_hot $$bench ss bcs 85 1.08 1.08; \
-	  $(CROSS) ff_hot_low $$bench ff bcs 85 1.08 1.08; \
+	  $(CROSS) ff_cold $$bench ff wcs 0 1.32 1.32 || touch build/crossings/failed; \
+	  $(CROSS) ss_hot $$bench ss bcs 85 1.08 1.08 || touch build/crossings/failed; \
+	  $(CROSS) ff_hot_low $$bench ff bcs 85 1.08 1.08 || touch build/crossings/failed; \
 	done; \
-	$(CROSS) pd_low_ctl pdcur ff bcs 85 1.32 1.08; \
-	$(CROSS) load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u; \
-	$(CROSS) load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u; \
+	$(CROSS) ff_cold loop ff wcs 0 1.32 1.32 || touch build/crossings/failed; \
+	$(CROSS) ss_hot loop ss bcs 85 1.08 1.08 || touch build/crossings/failed; \
+	$(CROSS) pd_low_ctl pdcur ff bcs 85 1.32 1.08 || touch build/crossings/failed; \
+	$(CROSS) load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u || touch build/crossings/failed; \
+	$(CROSS) load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u || touch build/crossings/failed; \
 	for seed in $$(seq 1 30); do \
-	  $(CROSS) ss_cold_mismatch wakeup ss wcs 0 1.08 1.08 $$seed; \
+	  $(CROSS) ss_cold_mismatch wakeup ss wcs 0 1.08 1.08 $$seed || touch build/crossings/failed; \
 	done; \
 	} 2>&1 | tee build/crossings/summary.txt | grep -v ': running in'
+	@if [ -e build/crossings/failed ]; then echo "== some crossing runs failed, see build/crossings/summary.txt"; exit 1; fi

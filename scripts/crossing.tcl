@@ -1,13 +1,29 @@
 #!/usr/bin/env tclsh
 # Crossing run of one testbench
 #
-# usage: tclsh scripts/crossing.tcl NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?
+# usage: tclsh scripts/crossing.tcl ?-core FILE? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?
 # Runs benches/BENCH.sp on transistors at a pairing of MOS corner, passive corner,
-# temperature and supply that the locked corners leave out. SEED picks the kit's
-# mismatch models; LOAD_W and LOAD_L resize the next-stage load diode.
+# temperature and supply that the locked corners leave out. FILE is the netlist of
+# sbg_core, relative to the project root, by default the extraction that
+# `signoff extract signoff/sbg_core.toml sbg_core` writes to build/extracted/sbg_core.spice.
+# SEED picks the kit's mismatch models; LOAD_W and LOAD_L resize the next-stage load diode.
 
+set usage "usage: crossing.tcl ?-core FILE? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
+set extracted build/extracted/sbg_core.spice
+set core $extracted
+
+# Take the leading options
+while {[string match -* [lindex $argv 0]]} {
+    set option [lindex $argv 0]
+    if {$option ne "-core" || [llength $argv] < 2} {
+        puts stderr "crossing.tcl: bad option $option\n$usage"
+        exit 2
+    }
+    set core [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 7} {
-    puts stderr "usage: crossing.tcl NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
+    puts stderr $usage
     exit 2
 }
 lassign $argv name bench process passives temp vdd vdd_ctl seed load_w load_l
@@ -17,7 +33,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 set models $pdk/libs.tech/ngspice/models
 set run_dir $root/build/crossings/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}]
-file mkdir $run_dir
+set run "crossing $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]"
 
 # Read a file whole
 proc slurp {path} {
@@ -27,9 +43,32 @@ proc slurp {path} {
     return $text
 }
 
+# Name the core netlist for the summary
+set core_path [file normalize [file join $root $core]]
+if {$core_path eq [file normalize [file join $root $extracted]]} {
+    set core_label extracted
+} elseif {[string first $root/ $core_path] == 0} {
+    set core_label [string range $core_path [string length $root/] end]
+} else {
+    set core_label $core_path
+}
+
+# Check the core netlist
+# Stop rather than fall back to the schematic, so that no run passes off the schematic as the layout.
+if {![file isfile $core_path]} {
+    set hint [expr {$core_label eq "extracted" ? ", write it with `signoff extract signoff/sbg_core.toml sbg_core`" : ""}]
+    puts stderr "$run: core netlist $core is missing$hint"
+    exit 1
+}
+if {![regexp -nocase -line {^\s*\.subckt\s+sbg_core\s} [slurp $core_path]]} {
+    puts stderr "$run: core netlist $core defines no subcircuit sbg_core"
+    exit 1
+}
+file mkdir $run_dir
+
 # Choose the model sections
 set suffix [expr {$seed ne "" ? "_mismatch" : ""}]
-set header "* crossing $name: $process MOS, $passives passives, $temp C, $vdd V\n"
+set header "* crossing $name: $process MOS, $passives passives, $temp C, $vdd V, core=$core_label\n"
 append header ".lib $models/cornerMOSlv.lib mos_$process$suffix\n"
 append header ".lib $models/cornerMOShv.lib mos_$process\n"
 append header ".lib $models/cornerRES.lib res_$passives$suffix\n"
@@ -39,7 +78,8 @@ append header ".lib $models/cornerDIO.lib dio_tt\n"
 append header ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
 append header ".option seed=[expr {$seed ne "" ? $seed : 1}]\n"
 append header ".temp $temp\n.param vdd=$vdd\n.param vdd_ctl=$vdd_ctl\n"
-foreach cell {sbg_core sbg_ota sbg_mirror sbg_startup sbg_outbank} {
+append header ".include $core_path\n"
+foreach cell {sbg_ota sbg_mirror sbg_startup sbg_outbank} {
     append header ".include $root/circuits/$cell.spice\n"
 }
 
@@ -66,20 +106,45 @@ set f [open $run_dir/.spiceinit w]
 puts $f "$init\nset num_threads=1"
 close $f
 set ::env(PDK) ihp-sg13g2
-puts "crossing $name $bench: running in $run_dir"
+puts "$run core=$core_label: running in $run_dir"
 cd $run_dir
-set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
 
-# Report the figures, or the failure
+# Line-buffer the output, since a note on stderr can otherwise land in the middle of a printed figure.
+set failed [catch {exec stdbuf -oL ngspice -b run.sp > run.log 2>@1} message options]
+
+# Read the figures
+# Take a figure line whose value is no plain number, such as nan, as a failure rather than leave it out.
 set log [slurp $run_dir/run.log]
 set figures {}
+set reason ""
 foreach line [split $log \n] {
-    if {[regexp {^([a-z_]+) = ([-+0-9.eE]+)\s*$} $line -> key value]} {
+    if {![regexp {^([a-z_][a-z0-9_]*) = (\S+)\s*$} $line -> key value]} {
+        continue
+    }
+    if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         lappend figures "$key=$value"
+    } elseif {$reason eq ""} {
+        set reason "unparsed figure \"$line\""
     }
 }
-if {$failed || [regexp -nocase {error|failed} $log] || [llength $figures] == 0} {
-    puts "crossing $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]: FAILED to run, see $run_dir/run.log"
+
+# Find the reason of a failure
+if {$failed} {
+    set status [dict get $options -errorcode]
+    switch [lindex $status 0] {
+        CHILDSTATUS {set reason "ngspice exited with code [lindex $status 2]"}
+        CHILDKILLED {set reason "ngspice was killed by [lindex $status 2]"}
+        default {set reason "ngspice did not run, [lindex [split $message \n] 0]"}
+    }
+} elseif {[regexp -nocase -line {^.*(error|failed).*$} $log line]} {
+    set reason "log reads \"[string trim $line]\""
+} elseif {$reason eq "" && [llength $figures] == 0} {
+    set reason "no figures in the log"
+}
+
+# Report the figures, or the failure
+if {$reason ne ""} {
+    puts "$run core=$core_label: FAILED to run, $reason, see $run_dir/run.log"
     exit 1
 }
-puts "crossing $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]: [join $figures { }]"
+puts "$run core=$core_label: [join $figures { }]"

@@ -58,7 +58,8 @@ half = ("ABBA" * rb)[:rb]
 row_map = ("D" * (res_dummies // 2) + half + "R" * ra + half[::-1]
            + "D" * (res_dummies - res_dummies // 2))
 
-# Unit pitch, abutted at the PCell's bounding box
+# npn units abut at the PCell's outline, which keeps their collectors apart
+# A 2 um segment pitch leaves 0.6 um between SalBlock edges and 1.04 um between strap legs.
 pitch_x, pitch_y = 6.70, 7.11
 segment_pitch = 2.0
 
