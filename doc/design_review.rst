@@ -134,3 +134,60 @@ ramp, the reset in power-down and the wake after an active period, power-down cu
 (about 76 nA with PD at 1.08 V and VDD at 1.32 V), active current (37.4 uA), wake-up time
 (0.65 us or less by hand), the loading of VG and VA after the wake, and phase margin with
 the 1 pF.
+
+Review of the layout and configuration plan
+-------------------------------------------
+
+Once the first cut was in, the plan gained the drawn core, its own configuration of kind
+analog with the row core_current, the model and the datasheet. A reviewer with only the
+specification, the plan, the kit notes, the locked limits and the netlists read it for
+faults between those parts. The cases below concern the core and its configuration. The
+model's cases are kept with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A layout fault aimed at core_current. With capacitance-only extraction, a layout
+       that matches its schematic gives core_current the schematic's value, and a slip
+       large enough to move it (a shorted Ra segment, about 14 uA) fails LVS first. QA
+       packed into one corner passes DRC, LVS and every simulated figure.
+     - medium
+     - The layout faults are aimed at LVS and at the layout script's own check of its
+       placement map (unit counts, QA and QB centroids), which runs before the GDS is
+       written.
+     - faults qb_unit_as_dummy (caught by LVS, 63 emitters against 64) and
+       qa_site_off_centroid (caught by the placement check) in signoff/sbg_core.toml
+   * - 11
+     - The core_current sweep at ss_cold. A DC sweep from zero current stalls in the npn
+       self-heating at 0 C, and in the dead zone VB - VA is about 1 uV of solver noise,
+       so a first rising crossing can land far below 8.5 uA.
+     - medium
+     - benches/core.sp sweeps the common branch current from 5 to 15 uA, above the dead
+       zone at every corner, and takes the last rising crossing. A sweep with no
+       crossing fails the row.
+     - core_current at tt, ss_cold and ff_hot on the extracted core (9.14 to 11.02 uA)
+   * - 12
+     - Resistor row straps in ABAB order. Each chain joined at alternating ends gives
+       A straps 1-3 and 5-7 against B straps 2-4 and 4-6, which interleave and cross, so
+       one Metal1 layer shorts RbA to RbB. VA and VB can't be routed alike either,
+       because VB stays in the resistor row.
+     - medium
+     - ABBA groups, so every strap spans only straps that lie wholly inside it, and each
+       sits one level further out than the deepest one that it spans. scripts/draw_core.py
+       stops if two spans cross. VA and VC are the routes that run into the array.
+     - LVS of the core; drift and wakeup rows on the extracted core
+   * - 13
+     - Phase margin at the crossings. The loop testbench ran only at the locked
+       corners, which pair slow MOS with cold and fast MOS with hot. Fast MOS at 0 C
+       with worst-case passives and slow MOS at 85 C with best-case passives had no
+       phase margin on record, although the crossing runs woke the block there.
+     - low
+     - The loop testbench joins the crossing runs at both pairings.
+     - crossing runs ff_cold and ss_hot of the loop testbench in ``doc/crossings.rst``

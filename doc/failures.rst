@@ -118,3 +118,29 @@ ramp over 20 us read the release about 2 points of final current late at 0 C, be
 the comparator's delay lets VG move on, and a 40 us ramp still about 1 point late. The
 ramp now starts 120 mV above the final VG and ends 20 mV below it in 40 us, about a
 sixth of the earlier slope. Covered by the release_low and release_high rows.
+
+Resistor straps short of the top terminals
+------------------------------------------
+
+The first drawn core failed LVS with 20 nets in the layout against 4 in the schematic,
+every unmatched net one rppd end at the top of the row. The script placed the top
+terminals at l + 0.33 to l + 0.63 um, but the PCell draws them at l + 0.13 to
+l + 0.43 um, like the bottom ones mirrored. The nested straps' legs then started 0.2 um
+above the terminal metal, and only the direct straps between neighbours overlapped it.
+The terminals are now taken at the PCell's position, and LVS matches 146 devices.
+Covered by LVS in signoff/sbg_core.toml.
+
+Vias off the 5 nm grid
+----------------------
+
+The same run's DRC found 288 Via1 shapes off grid, all on the ptap ring, whose via
+pitch came from dividing the ring length. Every shape the script draws is now snapped
+to 5 nm. Covered by DRC in signoff/sbg_core.toml.
+
+Core testbench without VDD
+--------------------------
+
+The first benches/core.sp fed both branches from ground-referred current sources, and
+signoff refused the row because the deck never used the corner's supply. The branch
+currents are now sourced from a VDD node at the corner's voltage, as the mirror sources
+them in the block. Covered by the core_current row.
