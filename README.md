@@ -88,7 +88,7 @@ The rows of signoff/skybiasgen.toml simulate the extracted core with the other f
 blocks as schematics (transistors with estimated wire loads). core_current is the drawn
 core alone in signoff/sbg_core.toml. Every figure comes from the runs `signoff run
 signoff/skybiasgen.toml` and `signoff run signoff/sbg_core.toml` that `.ci/run` made on a
-clean clone of commit CLEANCOMMIT. The first ended in SIGNOFF OPEN with the model row
+clean clone of commit f57a6d8. The first ended in SIGNOFF OPEN with the model row
 pending, the second in SIGNOFF PASS.
 
 signoff's own table and values.csv label the rows of the first run "schematic", and its
