@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all wakeup netlists gds extract figures test crossings clean
+.PHONY: all wakeup netlists gds extract figures plots test crossings clean
 
 # Run the wake-up testbench at the typical corner
 all: wakeup
@@ -34,6 +34,11 @@ figures: doc/sbg_core.png
 doc/sbg_core.png: build/gds/sbg_core.gds scripts/render_core.py
 	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r scripts/render_core.py
 
+# Plot the datasheet's curves from the last sign-off run, installing gnuplot where it is missing
+plots:
+	command -v gnuplot >/dev/null || { apt-get install -y -q gnuplot-nox || { apt-get update -q && apt-get install -y -q gnuplot-nox; }; }
+	tclsh scripts/plot_datasheet.tcl
+
 # Write the extracted core netlist that the crossing runs simulate
 extract: gds
 	$(SIGNOFF) extract signoff/sbg_core.toml sbg_core
@@ -44,6 +49,8 @@ test:
 	tclsh scripts/gen_core.tcl circuits/sbg_core.spice
 	$(KLAYOUT) -zz -rd out=build/gds/sbg_core.gds -r scripts/draw_core.py
 	@status=0; \
+	echo "== tests of the project's measurements"; \
+	tclsh tests/measure_test.tcl || status=1; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1; code=$$?; \

@@ -26,14 +26,10 @@ xl3 o3 tb_load
 .save i(vm0) i(vm1) i(vm2) i(vm3)
 
 .control
-* Keep the results in the constant plot, because every transient opens a plot of its own.
+set wr_singlescale
+
+* Keep the loop counters in the constant plot, because every transient opens a plot of its own.
 let points = 18
-let isweep0 = vector(points) * 0
-let isweep1 = vector(points) * 0
-let isweep2 = vector(points) * 0
-let isweep3 = vector(points) * 0
-let ripple = vector(points) * 0
-let reached = vector(points) * 0
 let step = 0
 let temp_c = 0
 
@@ -43,84 +39,11 @@ while const.step < const.points
   let const.temp_c = 5 * const.step
   option temp = $&const.temp_c
   tran 1n 5u uic
-  let const.reached[const.step] = vecmax(time)
-  meas tran iavg0 avg i(vm0) from=4u to=5u
-  meas tran iavg1 avg i(vm1) from=4u to=5u
-  meas tran iavg2 avg i(vm2) from=4u to=5u
-  meas tran iavg3 avg i(vm3) from=4u to=5u
-  meas tran ipp0 pp i(vm0) from=4u to=5u
-  meas tran ipp1 pp i(vm1) from=4u to=5u
-  meas tran ipp2 pp i(vm2) from=4u to=5u
-  meas tran ipp3 pp i(vm3) from=4u to=5u
-  let const.isweep0[const.step] = iavg0
-  let const.isweep1[const.step] = iavg1
-  let const.isweep2[const.step] = iavg2
-  let const.isweep3[const.step] = iavg3
-  let const.ripple[const.step] = (ipp0 + ipp1 + ipp2 + ipp3) / 4
-  echo "drift point at $&const.temp_c C: $&iavg0 $&iavg1 $&iavg2 $&iavg3 A"
+
+  * write the outputs for benches/post.tcl
+  * Give the file no extension, because ngspice would read one as part of the name after $&.
+  wrdata drift_$&const.step i(vm0) i(vm1) i(vm2) i(vm3)
   let const.step = const.step + 1
-end
-setplot const
-
-* check that every point ran to its end and settled in the 10 uA state
-* A point under 5 uA is the zero-current state, and ripple above 0.1 % is a ring or a limit cycle.
-let good = 0
-let ilow = vecmin(isweep0)
-if vecmin(isweep1) lt ilow
-  let ilow = vecmin(isweep1)
-end
-if vecmin(isweep2) lt ilow
-  let ilow = vecmin(isweep2)
-end
-if vecmin(isweep3) lt ilow
-  let ilow = vecmin(isweep3)
-end
-if vecmin(reached) ge 4.999e-6
-  if ilow ge 5e-6
-    if vecmax(ripple) le 1e-3 * ilow
-      let good = 1
-    end
-  end
-end
-if good = 0
-  let step = 0
-  while step < points
-    let temp_c = 5 * step
-    let point_end = reached[step]
-    let point_current = isweep0[step]
-    let point_ripple = ripple[step]
-    echo "drift point at $&temp_c C: end $&point_end s, IOUT0 $&point_current A, ripple $&point_ripple A"
-    let step = step + 1
-  end
-  echo "drift sweep failed: a point did not finish, wake or settle"
-  quit 1
-end
-
-* peak-to-peak over mean for each output
-let k = 0
-while k < 4
-  if k = 0
-    let isweep = isweep0
-  end
-  if k = 1
-    let isweep = isweep1
-  end
-  if k = 2
-    let isweep = isweep2
-  end
-  if k = 3
-    let isweep = isweep3
-  end
-  let imin = vecmin(isweep)
-  let imax = vecmax(isweep)
-  let imean = mean(isweep)
-  let drift_pct = (imax - imin) / imean * 100
-  let imin_ua = imin * 1e6
-  let imax_ua = imax * 1e6
-  echo "drift_imin_ua = $&imin_ua"
-  echo "drift_imax_ua = $&imax_ua"
-  echo "drift_pct = $&drift_pct"
-  let k = k + 1
 end
 .endc
 

@@ -112,6 +112,27 @@ cd $run_dir
 # Line-buffer the output, since a note on stderr can otherwise land in the middle of a printed figure.
 set failed [catch {exec stdbuf -oL ngspice -b run.sp > run.log 2>@1} message options]
 
+# Run the bench's post script, as signoff does, where signoff/skybiasgen.toml names one
+set config [slurp $root/signoff/skybiasgen.toml]
+set post ""
+foreach entry [lrange [regexp -all -inline -indices -line {^\[\[bench\]\]$} $config] 0 end] {
+    set start [lindex $entry 1]
+    set next [string first "\n\[\[" $config $start]
+    set block [string range $config $start [expr {$next < 0 ? "end" : $next}]]
+    if {[regexp -line "^name = \"$bench\"$" $block] && [regexp -line {^post = "(.*)"$} $block -> post]} {
+        break
+    }
+}
+if {!$failed && $post ne ""} {
+    set ::env(SIGNOFF_DIR) $run_dir
+    set ::env(SIGNOFF_VDD) $vdd
+    set ::env(SIGNOFF_VDD_CTL) $vdd_ctl
+    set ::env(SIGNOFF_TEMP) $temp
+    cd $root
+    set failed [catch {exec {*}$post >> $run_dir/run.log 2>@1} message options]
+    cd $run_dir
+}
+
 # Read the figures
 # Take a figure line whose value is no plain number, such as nan, as a failure rather than leave it out.
 set log [slurp $run_dir/run.log]
@@ -132,9 +153,9 @@ foreach line [split $log \n] {
 if {$failed} {
     set status [dict get $options -errorcode]
     switch [lindex $status 0] {
-        CHILDSTATUS {set reason "ngspice exited with code [lindex $status 2]"}
-        CHILDKILLED {set reason "ngspice was killed by [lindex $status 2]"}
-        default {set reason "ngspice did not run, [lindex [split $message \n] 0]"}
+        CHILDSTATUS {set reason "ngspice or the post script exited with code [lindex $status 2]"}
+        CHILDKILLED {set reason "ngspice or the post script was killed by [lindex $status 2]"}
+        default {set reason "ngspice or the post script did not run, [lindex [split $message \n] 0]"}
     }
 } elseif {[regexp -nocase -line {^.*(error|failed).*$} $log line]} {
     set reason "log reads \"[string trim $line]\""

@@ -1,0 +1,244 @@
+# Figures of the transient testbenches
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set bench [lindex $argv 0]
+
+proc fail {message} {
+    global bench
+    puts stderr "$bench: $message"
+    exit 1
+}
+
+proc figure {name value} {
+    puts "$name = [format %g $value]"
+}
+
+proc setting {name} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set, so this is not a run of signoff"
+    }
+    return $::env($name)
+}
+
+# Read a table that the deck wrote in its run folder
+proc run_table {name columns} {
+    return [measure::read_table [file join [setting SIGNOFF_DIR] $name] $columns]
+}
+
+# PD threshold, VDD/2 of the corner
+# PD swings to vdd_ctl, but the specification times the wake from VDD/2, so keep VDD here.
+proc pd_threshold {} {
+    set vdd [setting SIGNOFF_VDD]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "SIGNOFF_VDD reads \"$vdd\""
+    }
+    return [expr {$vdd / 2.0}]
+}
+
+proc microamps {amps} {
+    return [expr {$amps * 1e6}]
+}
+
+# Wake-up from power-down, two wakes, the worse of the two
+proc wakeup {} {
+    # Follow the stimulus of benches/wakeup.sp
+    set first_end 12e-6
+    set run_end 20e-6
+
+    lassign [run_table wakeup.txt 6] times pd iout0 iout1 iout2 iout3
+    set reached [lindex $times end]
+    if {$reached < $run_end - 1e-9} {
+        fail "the run stopped at $reached s, short of $run_end s"
+    }
+
+    # Find the PD edges through VDD/2
+    set threshold [pd_threshold]
+    set edges [measure::falling_crossings $times $pd $threshold]
+    if {[llength $edges] != 2} {
+        fail "PD fell through $threshold V [llength $edges] times, not twice"
+    }
+    lassign $edges first_edge second_edge
+
+    # Measure each output against its mean over the last microsecond of each wake
+    # The settling time is the last instant outside 1 %, so an output that never settles reads the whole period.
+    foreach current [list $iout0 $iout1 $iout2 $iout3] {
+        set first_final [measure::average $times $current [expr {$first_end - 1e-6}] $first_end]
+        set final [measure::average $times $current [expr {$run_end - 1e-6}] $run_end]
+        set first_settle [measure::settle_time $times $current $first_edge $first_final 0.01 $first_end]
+        set second_settle [measure::settle_time $times $current $second_edge $final 0.01]
+        set first_peak [measure::peak $times $current $first_edge $first_end]
+        set second_peak [measure::peak $times $current $second_edge $reached]
+        figure iout_ua [microamps $final]
+        figure t_settle_us [expr {[measure::worst_time [list $first_settle $second_settle]] * 1e6}]
+        figure iout_peak_ua [microamps [expr {max($first_peak, $second_peak)}]]
+    }
+}
+
+# Wake-up with MB shifted either way, the worse time
+proc wakeup_imbalance {} {
+    # Follow the shifts and stimulus of benches/wakeup_imbalance.sp
+    set shifts {0.0025 -0.0025}
+    set run_end 8e-6
+
+    set threshold [pd_threshold]
+    set settle_times {}
+    foreach shift $shifts {
+        lassign [run_table imbalance_$shift 5] times pd iout0 ima imb
+        set reached [lindex $times end]
+        if {$reached < $run_end - 1e-9} {
+            fail "the run with MB shifted by $shift V stopped at $reached s, short of $run_end s"
+        }
+
+        # Time IOUT0 from PD through VDD/2 to within 1 % for good
+        set edges [measure::falling_crossings $times $pd $threshold]
+        if {[llength $edges] != 1} {
+            fail "PD fell through $threshold V [llength $edges] times with MB shifted by $shift V, not once"
+        }
+        set from [expr {$run_end - 1e-6}]
+        set final [measure::average $times $iout0 $from $run_end]
+        set settle [measure::settle_time $times $iout0 [lindex $edges 0] $final 0.01]
+        lappend settle_times $settle
+        puts "wake with MB shifted by $shift V: IOUT0 within 1 % after [format %g [expr {$settle * 1e6}]] us"
+
+        # Report the imbalance actually applied
+        set ma [measure::average $times $ima $from $run_end]
+        set mb [measure::average $times $imb $from $run_end]
+        figure imbalance_pct [expr {($mb / $ma - 1.0) * 100.0}]
+        figure iout_ua [microamps $final]
+    }
+    figure t_settle_us [expr {[measure::worst_time $settle_times] * 1e6}]
+}
+
+# Mean and ripple of the four outputs over the last microsecond of one run
+proc settled {times outputs run_end} {
+    set from [expr {$run_end - 1e-6}]
+    set averages {}
+    set ripple 0.0
+    foreach current $outputs {
+        lappend averages [measure::average $times $current $from $run_end]
+        set ripple [expr {$ripple + [measure::peak_to_peak $times $current $from $run_end] / 4.0}]
+    }
+    return [list $averages $ripple]
+}
+
+# Check that every run finished and settled in the 10 uA state
+# A current under 5 uA is the zero-current state, and ripple above 0.1 % is a ring or a limit cycle.
+proc check_settled {labels ends currents ripples} {
+    set all [concat {*}$currents]
+    set good [expr {[llength $all] == 4 * [llength $labels]}]
+    if {$good} {
+        set low [tcl::mathfunc::min {*}$all]
+        set good [expr {$low >= 5e-6 && [tcl::mathfunc::max {*}$ripples] <= 1e-3 * $low}]
+    }
+    if {$good} {
+        return
+    }
+
+    # List every run for the failure
+    foreach label $labels end $ends point $currents ripple $ripples {
+        if {$point eq ""} {
+            puts "$label: end [format %g $end] s, not measured"
+        } else {
+            puts "$label: end [format %g $end] s, IOUT0 [format %G [lindex $point 0]] A, ripple [format %G $ripple] A"
+        }
+    }
+    fail "a run did not finish, wake or settle"
+}
+
+# Measure one run of a sweep, or only its end where it stopped short
+proc sweep_point {name label run_end} {
+    upvar labels labels ends ends currents currents ripples ripples
+    lassign [run_table $name 5] times iout0 iout1 iout2 iout3
+    set end [lindex $times end]
+    lappend labels $label
+    lappend ends $end
+    if {$end < $run_end - 1e-9} {
+        lappend currents {}
+        lappend ripples {}
+        puts "$label: stopped at [format %g $end] s"
+        return
+    }
+    lassign [settled $times [list $iout0 $iout1 $iout2 $iout3] $run_end] averages ripple
+    lappend currents $averages
+    lappend ripples $ripple
+    set text {}
+    foreach current $averages {
+        lappend text [format %G $current]
+    }
+    puts "$label: [join $text] A"
+}
+
+# Check that the deck wrote no more points than were read
+proc check_count {prefix points} {
+    if {[file exists [file join [setting SIGNOFF_DIR] ${prefix}_$points]]} {
+        fail "the deck wrote more than the $points points of its sweep"
+    }
+}
+
+# Drift over 0 to 85 C, (max - min) / mean
+proc drift {} {
+    # Follow the sweep of benches/drift.sp
+    set points 18
+    set run_end 5e-6
+
+    set labels {}
+    set ends {}
+    set currents {}
+    set ripples {}
+    for {set step 0} {$step < $points} {incr step} {
+        sweep_point drift_$step "drift point at [expr {5 * $step}] C" $run_end
+    }
+    check_count drift $points
+    check_settled $labels $ends $currents $ripples
+
+    # Report the span of each output over its mean
+    for {set k 0} {$k < 4} {incr k} {
+        set sweep {}
+        foreach point $currents {
+            lappend sweep [lindex $point $k]
+        }
+        figure drift_imin_ua [microamps [tcl::mathfunc::min {*}$sweep]]
+        figure drift_imax_ua [microamps [tcl::mathfunc::max {*}$sweep]]
+        figure drift_pct [measure::span_pct $sweep]
+    }
+}
+
+# Line regulation over VDD 1.08 to 1.32 V, (max - min) / current at the corner's VDD
+proc line {} {
+    # Follow the sweep of benches/line.sp
+    set points 7
+    set run_end 5e-6
+
+    set labels {}
+    set ends {}
+    set currents {}
+    set ripples {}
+    sweep_point line_reference "line reference at [setting SIGNOFF_VDD] V" $run_end
+    for {set step 0} {$step < $points} {incr step} {
+        sweep_point line_$step "line point at [format %g [expr {1.08 + 0.04 * $step}]] V" $run_end
+    }
+    check_count line $points
+    check_settled $labels $ends $currents $ripples
+
+    # Report the span of each output over its reference
+    set reference [lindex $currents 0]
+    set sweeps [lrange $currents 1 end]
+    for {set k 0} {$k < 4} {incr k} {
+        set sweep {}
+        foreach point $sweeps {
+            lappend sweep [lindex $point $k]
+        }
+        figure line_ilow_ua [microamps [lindex $sweep 0]]
+        figure line_ihigh_ua [microamps [lindex $sweep end]]
+        figure line_pct [measure::span_pct $sweep [lindex $reference $k]]
+    }
+}
+
+if {$bench ni {wakeup wakeup_imbalance drift line}} {
+    puts stderr "usage: tclsh benches/post.tcl wakeup|wakeup_imbalance|drift|line"
+    exit 2
+}
+if {[catch {$bench} message]} {
+    fail $message
+}
