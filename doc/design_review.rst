@@ -141,8 +141,7 @@ Review of the layout and configuration plan
 Once the first cut was in, the plan gained the drawn core, its own configuration of kind
 analog with the row core_current, the model and the datasheet. A reviewer with only the
 specification, the plan, the kit notes, the locked limits and the netlists read it for
-faults between those parts. The cases below concern the core and its configuration. The
-model's cases are kept with the model.
+faults between those parts.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +153,28 @@ model's cases are kept with the model.
      - Fix
      - Covered by
    * - 10
+     - The model row alone. model.err_pct is the only locked row on the model, and the
+       model is refitted from whatever circuit it is given, so with Ra of 3 segments
+       (about 4.5 % drift at 8.6 uA) it follows the transistors and err_pct stays near
+       0.1 %. A model with no temperature law at all also passes, because the
+       transistors drift under 1 %.
+     - high
+     - The project's own rows hold the model's figures to the specification's limits:
+       model.drift_pct at most 2.5 %, model.iout_ua within 9.5 to 10.5 uA at tt and 8.5
+       to 11.5 uA at every corner, and the model's drift within 0.2 points of the
+       transistors' drift over the same eleven temperatures.
+     - rows model_drift, model_iout_typ, model_iout and model_drift_gap; fault
+       wide_output_units
+   * - 11
+     - A circuit fault once the core is drawn. Every row then simulates the extraction
+       of the GDS, so a patch to circuits/sbg_core.spice or its generator changes only
+       the LVS reference and moves no figure, and a failed match in the models
+       configuration is a crash, which is no catch.
+     - high
+     - The circuit fault that must move a model figure sits in a block that stays a
+       schematic: output units 10 % wider in sbg_outbank.
+     - fault wide_output_units, caught on model_iout_typ
+   * - 12
      - A layout fault aimed at core_current. With capacitance-only extraction, a layout
        that matches its schematic gives core_current the schematic's value, and a slip
        large enough to move it (a shorted Ra segment, about 14 uA) fails LVS first. QA
@@ -164,7 +185,7 @@ model's cases are kept with the model.
        written.
      - faults qb_unit_as_dummy (caught by LVS, 63 emitters against 64) and
        qa_site_off_centroid (caught by the placement check) in signoff/sbg_core.toml
-   * - 11
+   * - 13
      - The core_current sweep at ss_cold. A DC sweep from zero current stalls in the npn
        self-heating at 0 C, and in the dead zone VB - VA is about 1 uV of solver noise,
        so a first rising crossing can land far below 8.5 uA.
@@ -173,7 +194,7 @@ model's cases are kept with the model.
        zone at every corner, and takes the last rising crossing. A sweep with no
        crossing fails the row.
      - core_current at tt, ss_cold and ff_hot on the extracted core (9.14 to 11.02 uA)
-   * - 12
+   * - 14
      - Resistor row straps in ABAB order. Each chain joined at alternating ends gives
        A straps 1-3 and 5-7 against B straps 2-4 and 4-6, which interleave and cross, so
        one Metal1 layer shorts RbA to RbB. VA and VB can't be routed alike either,
@@ -183,7 +204,7 @@ model's cases are kept with the model.
        sits one level further out than the deepest one that it spans. scripts/draw_core.py
        stops if two spans cross. VA and VC are the routes that run into the array.
      - LVS of the core; drift and wakeup rows on the extracted core
-   * - 13
+   * - 15
      - Phase margin at the crossings. The loop testbench ran only at the locked
        corners, which pair slow MOS with cold and fast MOS with hot. Fast MOS at 0 C
        with worst-case passives and slow MOS at 85 C with best-case passives had no

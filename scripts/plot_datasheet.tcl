@@ -9,6 +9,7 @@ set data $root/build/plots
 set out $root/doc/plots
 set corners {tt ss_cold ff_hot}
 set titles {tt "tt, 1.2 V" ss_cold "ss, worst-case passives, 1.08 V" ff_hot "ff, best-case passives, 1.32 V"}
+set supply_titles {tt "tt, 27 C" ss_cold "ss, worst-case passives, 0 C" ff_hot "ff, best-case passives, 85 C"}
 
 proc fail {message} {
     puts stderr "plot_datasheet: $message"
@@ -77,7 +78,7 @@ foreach corner $corners {
     write_data $data/temperature_$corner.dat $rows
     lappend lines "'$data/temperature_$corner.dat' with linespoints title '[dict get $titles $corner]'"
 }
-plot iout_temperature "set xlabel 'Temperature (C)'\nset ylabel 'IOUT0 (uA)'\nset key outside bottom center horizontal\nplot [join $lines {, }]"
+plot iout_temperature "set xlabel 'Temperature (C)'\nset xrange \[0:85\]\nset ylabel 'IOUT0 (uA)'\nset key below\nplot [join $lines {, }]"
 
 # Collect Iout against VDD, 1.08 to 1.32 V in 40 mV steps
 set lines {}
@@ -88,9 +89,9 @@ foreach corner $corners {
         lappend rows [list [format %.2f [expr {1.08 + 0.04 * $step}]] [expr {[measure::average $times $iout 4e-6 5e-6] * 1e6}]]
     }
     write_data $data/supply_$corner.dat $rows
-    lappend lines "'$data/supply_$corner.dat' with linespoints title '[dict get $titles $corner] corner'"
+    lappend lines "'$data/supply_$corner.dat' with linespoints title '[dict get $supply_titles $corner]'"
 }
-plot iout_vdd "set xlabel 'VDD (V)'\nset ylabel 'IOUT0 (uA)'\nset key outside bottom center horizontal\nplot [join $lines {, }]"
+plot iout_vdd "set xlabel 'VDD (V)'\nset xrange \[1.08:1.32\]\nset ylabel 'IOUT0 (uA)'\nset key below\nplot [join $lines {, }]"
 
 # Collect the first wake, IOUT0 from 0.5 us before the PD edge to 2 us after it
 set lines {}

@@ -45,6 +45,10 @@ then lets go.
 | skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
 | skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them, with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
+The block has no logic. PD is a level that a transistor-level buffer in sbg_startup
+receives, and the kick is analog, so there is no logic testbench, reset test in Icarus,
+OpenROAD flow or logic fault.
+
 While PD is high, VG is held at VDD and IBN at VSS, so no branch conducts, and the sense
 is reset to "npn off". When PD falls, the kick pulls VG down until the npn carry 20 % of
 the branch current, which is 60 % (85 C) to 77 % (0 C) of the final current, clear of the
@@ -88,8 +92,8 @@ The rows of signoff/skybiasgen.toml simulate the extracted core with the other f
 blocks as schematics (transistors with estimated wire loads). core_current is the drawn
 core alone in signoff/sbg_core.toml. Every figure comes from the runs `signoff run
 signoff/skybiasgen.toml` and `signoff run signoff/sbg_core.toml` that `.ci/run` made on a
-clean clone of commit f57a6d8. The first ended in SIGNOFF OPEN with the model row
-pending, the second in SIGNOFF PASS.
+clean clone of commit FINALCOMMIT. Both ended in SIGNOFF PASS. doc/datasheet.md holds the
+same figures with the crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of the first run "schematic", and its
 notes name the four other blocks as simulated from their SPICE netlists. The decks of all
@@ -113,7 +117,10 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.2 % | 56.2 % | 56.4 % | extracted |
 | Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 82.9 % | 83.2 % | 82.9 % | extracted |
 | Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.54 us | | extracted |
-| Model against transistors (model) | 1 % | not built | | | |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0010 % | 0.0005 % | 0.0018 % | extracted |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.86 % | 0.95 % | 0.72 % | extracted |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA | extracted |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0010 | 0.0001 | 0.0009 | extracted |
 
 Against the schematic core with its estimated loads, the extraction moved the phase
 margin down by 0.1 to 1.4 deg and the ff_hot wake-up from 0.37 to 0.38 us, and left the
@@ -138,14 +145,39 @@ Run the wake-up testbench at the typical corner:
     make
 
 Install what CI uses and run the tests (`make test`: rebuild the core netlist and the
-core's GDS, run `signoff run` on each configuration in signoff/, print signoff/pending):
+core's GDS, run the tests of the project's own measurements, run `signoff run` on each
+configuration in signoff/, print signoff/pending):
 
     .ci/run
 
 `make gds` draws the core into build/gds/sbg_core.gds, `make figures` renders it to
 doc/sbg_core.png, and `make extract` writes its extracted netlist to
 build/extracted/sbg_core.spice. `make crossings` extracts the core and repeats the
-recorded crossing runs on it, in about 15 minutes.
+recorded crossing runs on it, in about 15 minutes. `make plots` draws the datasheet's
+curves into doc/plots from the last `signoff run signoff/skybiasgen.toml`, and installs
+gnuplot where it is missing.
+
+## Model
+
+models/skybiasgen.va gives each output as a cubic in temperature times a first-order
+wake state, and the VDD current as the active current times that state plus the
+power-down current. benches/model.tcl, a command testbench, fits it at each corner from
+the transistors (settled wakes at five temperatures and the wake-up time), compiles it
+with OpenVAF into its run folder, and compares it with the transistors at six other
+temperatures from 0 to 85 C. Because the fit follows a faulty circuit, the model's own
+drift and current are held to the specification's limits as well, and the planted fault
+wide_output_units (output units 10 % wider) is caught on model_iout_typ. The datasheet
+lists the fitted coefficients.
+
+## Measurements and their tests
+
+The settling time, the drift and line spans, the fit and the model's worst error are
+measured in Tcl, in benches/measure.tcl. The post script benches/post.tcl of the
+wakeup, wakeup_imbalance, drift and line testbenches and the model testbench use it, and
+tests/measure_test.tcl runs it on the signals in tests/cases, each with a known answer,
+unequal values in both orders where a worst is picked, and missing or garbled input. A
+case that fails and is listed in tests/misses is reported as a listed miss and does not
+fail `make test`.
 
 ## Files
 
@@ -158,6 +190,12 @@ recorded crossing runs on it, in about 15 minutes.
 | scripts/render_core.py | renders the GDS to doc/sbg_core.png (KLayout) |
 | scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list |
 | benches/ | ngspice testbenches, one for each transistor row, and their fixture |
+| benches/measure.tcl, benches/post.tcl | the project's measurements, and the post script of the transient testbenches |
+| benches/model.tcl | the model testbench |
+| models/skybiasgen.va | the Verilog-A model |
+| scripts/plot_datasheet.tcl | draws doc/plots from the last sign-off run (gnuplot) |
+| scripts/device_area.tcl | sums the device area of the blocks that are not drawn |
+| tests/measure_test.tcl, tests/cases/ | tests of the measurements and their inputs (some written by tests/cases/generate.tcl) |
 | signoff/ | the locked limits, the two configurations, and the pending list |
 | tests/faults/ | planted faults that signoff applies to a copy |
-| doc/ | design review, design failures, crossing records, the core's picture (generated) |
+| doc/ | datasheet, design review, design failures, crossing records, the core's picture and the datasheet's curves (generated) |

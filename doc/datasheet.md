@@ -1,0 +1,164 @@
+# skybiasgen datasheet
+
+skybiasgen is a 10 uA temperature-stable bias current reference in IHP SG13G2 for a
+radio SoC. It wakes from power-down to within 1 % of its final current in about 0.4 us,
+so the PLL and VCO that it biases can be duty-cycled with it. Four PMOS outputs each
+source 10 uA into the diode-connected NMOS input of a next stage.
+
+## Design
+
+The core is a Banba ratiometric reference (H. Banba et al., "A CMOS bandgap reference
+circuit with sub-1-V operation", IEEE JSSC, May 1999). Two npn13G2 branches at 1:8 (QA
+of 8 units, QB of 64) are each shunted by an rppd resistor Rb, and QB has Ra in series.
+One NMOS-input OTA forces the branch nodes equal through a PMOS mirror, so each branch
+carries dVBE/Ra plus VBE/Rb, and Rb/Ra of 8 sets the zero temperature coefficient. The
+four outputs are copies of the mirror's unit.
+
+Zero current is a second stable state. A start-up cell therefore kicks the mirror gate
+at every wake and on a VDD ramp, senses against a replica of Rb when the npn conduct, and
+then lets go. Nothing of it loads the core after the wake.
+
+The block has no logic. PD is a level into a transistor-level buffer, and the kick is
+analog.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | also the substrate |
+| PD | input | power-down, active high, CMOS levels from logic on a 1.08 to 1.32 V supply |
+| IOUT0 to IOUT3 | output | 10 uA each, sourced into a diode-connected NMOS at 0.35 to 0.75 V |
+
+## Operation
+
+While PD is high, every branch is off and the block draws its leakage alone. When PD
+falls through VDD/2, the kick pulls the mirror gate down with 7 to 14 uA until the npn
+carry 20 % of the branch current, and the OTA then settles the loop. The outputs
+overshoot to about 2.6 times their final current for about 100 ns, which a next stage
+sees, and are within 1 % of their final value 0.36 to 0.54 us after the PD edge. The
+same sense starts the block when VDD ramps up with PD held low.
+
+## Electrical characteristics
+
+Unless stated, the conditions are the three sign-off corners below, each output loaded
+by a diode-connected NMOS (2/1 um) and 200 fF, and PD driven by the kit's sg13g2_buf_1
+through 1 kOhm and 20 fF. Typical is the tt corner. Min and max cover the three corners
+and, where named, the crossings of doc/crossings.rst, which pair the MOS corners with
+the other passive corner, temperature and supply.
+
+| Corner | MOS | Passives and npn | VDD | Temperature |
+|---|---|---|---|---|
+| tt | typical | typical | 1.2 V | 27 C |
+| ss_cold | slow | worst case | 1.08 V | 0 C |
+| ff_hot | fast | best case | 1.32 V | 85 C |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output current, each output | corners | 9.26 | 10.10 | 11.11 | uA | E, R1 |
+| Output current, each output | corners and crossings | 9.26 | 10.10 | 11.14 | uA | E, R1, R3 |
+| Spread of the output current over process | corners and crossings, against tt | -8.3 | | +10.3 | % | E, R1, R3 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.9 | | % | E, R1 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 8.98 | | 9.49 | uA | E, R3 |
+| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.94 | | 10.12 | uA | E, R3 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.72 | 0.86 | 0.95 | % | E, R1 |
+| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.22 | 0.42 | 0.50 | % | E, R1 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.38 | 0.41 | 0.53 | us | E, R1 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.36 | | 0.54 | us | E, R1, R3 |
+| Peak output current during a wake | corners | 23.7 | 26.7 | 29.0 | uA | E, R1 |
+| Output current after a 100 us VDD ramp, PD low | corners | 9.26 | 10.10 | 11.11 | uA | E, R1 |
+| Phase margin of the core loop | corners | 67.4 | 68.8 | 68.8 | deg | E, R1 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 62.4 | | 72.1 | deg | E, R3 |
+| Loop unity-gain frequency | corners and the two crossings | 1.30 | 1.67 | 2.14 | MHz | E, R1, R3 |
+| Supply current less the four outputs | corners | 34.0 | 38.0 | 42.5 | uA | E, R1 |
+| Power-down supply current | ff_hot | | | 71.6 | nA | E, R1 |
+| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 74.6 | nA | E, R3 |
+| Output current noise density, IOUT0 | 1 kHz, corners | 32.2 | 34.3 | 36.4 | pA/rtHz | E, R4 |
+| Output current noise density, IOUT0 | 1 MHz, corners | 4.60 | 5.14 | 5.90 | pA/rtHz | E, R4 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.2 | | 83.2 | % | E, R1 |
+| Core reference current, both branches fed equally | corners | 9.14 | 10.00 | 11.02 | uA | L, R2 |
+
+The power-down current at tt and ss_cold is 2.8 nA and 0.3 nA, from the wake runs of the
+model testbench in R1, which start from zero with PD high. The supply current at
+ss_cold and ff_hot comes from the same runs, at tt from the active_current row.
+
+The noise figures come from ngspice's .noise at an operating point taken from a 500 us
+transient. A breakdown of the same analysis by device, made outside the testbench at
+the three corners, puts the flicker noise of the mirror's MB and of the output device on
+top at 1 kHz, and the channel thermal noise of the OTA and of MB, shaped by the loop, at
+1 MHz. One rppd segment in the same ngspice gave 10.62 nV/rtHz against sqrt(4kTR) of
+10.62 nV/rtHz at 27 C, so the resistors make their thermal noise.
+
+## Curves
+
+Output current against temperature at each corner (R1, the drift testbench, IOUT0):
+
+![Iout against temperature](plots/iout_temperature.png)
+
+The first wake at each corner (R1, the wakeup testbench, IOUT0):
+
+![Wake-up](plots/wakeup.png)
+
+Output current against VDD at each corner (R1, the line testbench, IOUT0):
+
+![Iout against VDD](plots/iout_vdd.png)
+
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R1, the mismatch testbench):
+
+![Mismatch spread](plots/mismatch.png)
+
+The drawn core, rendered from its GDS:
+
+![sbg_core](sbg_core.png)
+
+`make plots` writes the four curves from the last `signoff run signoff/skybiasgen.toml`
+in build/signoff, and `make figures` renders the core. Both scripts mark the PNG files
+as generated.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| sbg_core, drawn | 8756.7 um2 (79.06 by 110.76 um) | L, R2 |
+| sbg_ota, sbg_mirror, sbg_startup and sbg_outbank | 2401.4 um2 of devices, an estimate before spacing and routing | R5 |
+
+## Model
+
+models/skybiasgen.va is a Verilog-A module, skybiasgen_va, with the top's ports in the
+order VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3. Each output sources
+
+    Iout = x I0 (1 + a1 (T - 27) + a2 (T - 27)^2 + a3 (T - 27)^3)
+
+with T in C, and the wake state x follows tau dx/dt = en - x, where en is a logistic of
+V(PD) about VDD/2 with a 20 mV slope. The VDD current less the outputs is iactive x plus
+ipd. Compile it with `openvaf models/skybiasgen.va` and load it in ngspice with
+`pre_osdi`. tau is set so that the model settles to 1 % in the transistors' time
+(tau ln 100), so the model leaves out the overshoot of the wake.
+
+The model testbench fits the coefficients at each corner from the transistors at 5, 25,
+45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. Those are
+the figures of R1:
+
+| Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.096 | -9.555e-05 | -2.539e-07 | 8.741e-10 | 89.1 | 38.0 | 2.8 | 0.0010 % | 0.86 % |
+| ss_cold | 9.2376 | -1.061e-04 | -1.567e-07 | -3.876e-10 | 115.7 | 34.0 | 0.3 | 0.0005 % | 0.95 % |
+| ff_hot | 11.168 | -8.552e-05 | -2.147e-07 | 3.202e-09 | 81.6 | 42.5 | 71.6 | 0.0018 % | 0.72 % |
+
+The worst errors lie near the six-digit resolution of the figures that ngspice prints,
+so they show that the cubic follows the transistors to about 0.002 %, not more exactly.
+
+## Sources
+
+Every figure above names its source and run. E is the extracted core with the other four
+blocks as schematics (transistors with estimated wire loads between and inside them), L
+is the extracted core alone, and no figure comes from the model except in the model's
+own table.
+
+| Run | What was run |
+|---|---|
+| R1 | `signoff run signoff/skybiasgen.toml` on commit 9cee76f, which ended in SIGNOFF PASS |
+| R2 | `signoff run signoff/sbg_core.toml` on the same commit, SIGNOFF PASS |
+| R3 | `make crossings` on commit 2b3ef62, recorded in doc/crossings.rst (same circuits and core layout) |
+| R4 | `signoff sim signoff/skybiasgen.toml noise --corner C` for each corner, on commit 9cee76f |
+| R5 | `tclsh scripts/device_area.tcl`, W x L of every device summed |
