@@ -72,6 +72,22 @@ proc simulate {name deck} {
     return $log
 }
 
+# Wake at each temperature, echoing the end time and each output's mean and ripple
+proc sweep_control {temps} {
+    set control ""
+    foreach temp $temps {
+        append control "option temp = $temp\ntran 1n 5u uic\nlet reached = vecmax(time)\n"
+        set echo "echo \"point $temp \$&reached"
+        foreach k {0 1 2 3} {
+            append control "meas tran iavg$k avg i(vm$k) from=4u to=5u\n"
+            append control "meas tran ipp$k pp i(vm$k) from=4u to=5u\n"
+            append echo " \$&iavg$k \$&ipp$k"
+        }
+        append control "$echo\"\n"
+    }
+    return $control
+}
+
 # Read the settled points that a sweep echoed
 proc sweep_points {log name temps columns} {
     set points {}
@@ -101,17 +117,7 @@ set header ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 
 # Wake the transistors at each temperature and keep the last microsecond
 set deck "skybiasgen transistors over temperature\n$header[circuit_of drift]\n.control\n"
-foreach temp $sweep_temps {
-    append deck "option temp = $temp\ntran 1n 5u uic\nlet reached = vecmax(time)\n"
-    set echo "echo \"point $temp \$&reached"
-    foreach k {0 1 2 3} {
-        append deck "meas tran iavg$k avg i(vm$k) from=4u to=5u\n"
-        append deck "meas tran ipp$k pp i(vm$k) from=4u to=5u\n"
-        append echo " \$&iavg$k \$&ipp$k"
-    }
-    append deck "$echo\"\n"
-}
-append deck ".endc\n.end\n"
+append deck "[sweep_control $sweep_temps].endc\n.end\n"
 set points [sweep_points [simulate transistors $deck] transistors $sweep_temps 9]
 
 # Check that every point settled in the 10 uA state
@@ -162,6 +168,9 @@ if {[llength $edges] < 1} {
 }
 set edge [lindex $edges 0]
 set final [measure::average $times $iout 11e-6 12e-6]
+if {$final < 5e-6} {
+    fail "the transistors did not wake at $corner_temp C: IOUT0 $final A"
+}
 set settle [measure::settle_time $times $iout $edge $final 0.01]
 set tau [expr {$settle / log(100.0)}]
 set iactive [measure::average $times $iown 11e-6 12e-6]
@@ -194,20 +203,14 @@ if {![regsub -line $instance $circuit {nmodel \1 sbgmodel} circuit]} {
 set card [format ".model sbgmodel skybiasgen_va i0=%.8g a1=%.8g a2=%.8g a3=%.8g t0=%g tau=%.8g iactive=%.8g ipd=%.8g" \
     $i0 $a1 $a2 $a3 $t0 $tau $iactive $ipd]
 set deck "skybiasgen model over temperature\n$header$circuit\n$card\n.control\npre_osdi $osdi\n"
-foreach temp $model_temps {
-    append deck "option temp = $temp\ntran 1n 5u uic\nlet reached = vecmax(time)\n"
-    set echo "echo \"point $temp \$&reached"
-    foreach k {0 1 2 3} {
-        append deck "meas tran iavg$k avg i(vm$k) from=4u to=5u\n"
-        append echo " \$&iavg$k"
-    }
-    append deck "$echo\"\n"
-}
-append deck ".endc\n.end\n"
-set model_points [sweep_points [simulate model $deck] model $model_temps 5]
+append deck "[sweep_control $model_temps].endc\n.end\n"
 set model_iout {}
-foreach {temp values} $model_points {
-    dict set model_iout $temp [lrange $values 1 end]
+foreach {temp values} [sweep_points [simulate model $deck] model $model_temps 9] {
+    set outputs {}
+    foreach {average ripple} [lrange $values 1 end] {
+        lappend outputs $average
+    }
+    dict set model_iout $temp $outputs
 }
 
 # Compare at the check temperatures, every output
