@@ -144,3 +144,14 @@ The first benches/core.sp fed both branches from ground-referred current sources
 signoff refused the row because the deck never used the corner's supply. The branch
 currents are now sourced from a VDD node at the corner's voltage, as the mirror sources
 them in the block. Covered by the core_current row.
+
+PD threshold read as a signal
+-----------------------------
+
+The wakeup and wakeup_imbalance testbenches timed the wake from ``meas ... when
+v(pd)=vth``, with ``vth`` a vector of one element. ngspice then compares against ``vth``
+as a second signal, read at every sample index. In these runs it gave the edge of a
+VDD/2 threshold to 7 digits, but the form is not a threshold and can't be relied on. The PD edges are now found in benches/measure.tcl against the corner's
+VDD/2, which tests/measure_test.tcl checks on known edges. The settling times moved by
+1 ps, because ``meas`` had also rounded the edge to 7 digits. Covered by the
+wakeup and wakeup_imbalance rows.

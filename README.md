@@ -82,7 +82,8 @@ if the unit counts differ from scripts/sbg_core.units or the QA and QB centroids
 because matching is invisible to DRC, LVS and simulation. A change of the counts in that
 file redraws the core and rewrites circuits/sbg_core.spice.
 
-The extraction (capacitance only, 359 fF of wiring) puts 46 fF on VA, of which 23 fF is
+The extraction (capacitance only, 359 fF of wiring, the figure sbg_core.wiring_fF of the
+same run, read net by net from build/extracted/sbg_core.spice) puts 46 fF on VA, of which 23 fF is
 to VC, 5 fF on VB and 153 fF on VC (129 fF of it to VSS), whose Metal3 runs up nine
 columns of the array. The schematic's estimates were 20, 20 and 10 fF.
 
