@@ -93,7 +93,7 @@ The rows of signoff/skybiasgen.toml simulate the extracted core with the other f
 blocks as schematics (transistors with estimated wire loads). core_current is the drawn
 core alone in signoff/sbg_core.toml. Every figure comes from the runs `signoff run
 signoff/skybiasgen.toml` and `signoff run signoff/sbg_core.toml` that `.ci/run` made on a
-clean clone of commit FINALCOMMIT. Both ended in SIGNOFF PASS. doc/datasheet.md holds the
+clean clone of commit fe2995b. Both ended in SIGNOFF PASS. doc/datasheet.md holds the
 same figures with the crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of the first run "schematic", and its
