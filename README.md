@@ -97,8 +97,8 @@ clean clone of commit fe2995b. Both ended in SIGNOFF PASS. doc/datasheet.md hold
 same figures with the crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of the first run "schematic", and its
-notes name the four other blocks as simulated from their SPICE netlists. The decks of all
-51 runs of that configuration hold the extracted sbg_core.
+notes name the four other blocks as simulated from their SPICE netlists. The netlists of all
+54 runs of that configuration (decks and the model testbench) hold the extracted sbg_core.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 1.08 V, 0 C),
 ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
