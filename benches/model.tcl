@@ -72,42 +72,40 @@ proc simulate {name deck} {
     return $log
 }
 
-# Wake at each temperature, echoing the end time and each output's mean and ripple
-proc sweep_control {temps} {
-    set control ""
+# Wake at each temperature and write the outputs
+proc sweep_control {name temps} {
+    set control "set wr_singlescale\n"
     foreach temp $temps {
-        append control "option temp = $temp\ntran 1n 5u uic\nlet reached = vecmax(time)\n"
-        set echo "echo \"point $temp \$&reached"
-        foreach k {0 1 2 3} {
-            append control "meas tran iavg$k avg i(vm$k) from=4u to=5u\n"
-            append control "meas tran ipp$k pp i(vm$k) from=4u to=5u\n"
-            append echo " \$&iavg$k \$&ipp$k"
-        }
-        append control "$echo\"\n"
+        append control "option temp = $temp\ntran 1n 5u uic\n"
+        append control "wrdata ${name}_[string map {. p} $temp] i(vm0) i(vm1) i(vm2) i(vm3)\n"
     }
     return $control
 }
 
-# Read the settled points that a sweep echoed
-proc sweep_points {log name temps columns} {
-    set points {}
-    foreach line [split $log \n] {
-        if {[regexp {^point (\S+)((\s+\S+)+)\s*$} $line -> temp values]} {
-            if {[llength $values] != $columns} {
-                fail "$name: point at $temp C has [llength $values] values, not $columns"
-            }
-            foreach value $values {
-                if {![string is double -strict $value]} {
-                    fail "$name: point at $temp C reads '$value'"
-                }
-            }
-            lappend points $temp $values
+# Measure each output over the last microsecond of every point of a sweep
+# A point short of 5 us, under 5 uA or with more than 0.1 % ripple did not settle in the
+# 10 uA state, because the zero-current state and a limit cycle look like that.
+proc sweep_currents {name temps} {
+    global dir
+    set currents {}
+    foreach temp $temps {
+        lassign [measure::read_table $dir/${name}_[string map {. p} $temp] 5] times iout0 iout1 iout2 iout3
+        set reached [lindex $times end]
+        if {$reached < 5e-6 - 1e-9} {
+            fail "$name at $temp C stopped at $reached s"
         }
+        set outputs {}
+        foreach current [list $iout0 $iout1 $iout2 $iout3] {
+            set average [measure::average $times $current 4e-6 5e-6]
+            set ripple [measure::peak_to_peak $times $current 4e-6 5e-6]
+            if {$average < 5e-6 || $ripple > 1e-3 * $average} {
+                fail "$name at $temp C did not settle: $average A, ripple $ripple A"
+            }
+            lappend outputs $average
+        }
+        dict set currents $temp $outputs
     }
-    if {[llength $points] != 2 * [llength $temps]} {
-        fail "$name: [expr {[llength $points] / 2}] of [llength $temps] points came back"
-    }
-    return $points
+    return $currents
 }
 
 # Write the start-up file
@@ -115,24 +113,11 @@ set init [slurp $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
 spit $dir/.spiceinit "$init\nset num_threads=1\n"
 set header ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 
-# Wake the transistors at each temperature and keep the last microsecond
+# Wake the transistors at each temperature
 set deck "skybiasgen transistors over temperature\n$header[circuit_of drift]\n.control\n"
-append deck "[sweep_control $sweep_temps].endc\n.end\n"
-set points [sweep_points [simulate transistors $deck] transistors $sweep_temps 9]
-
-# Check that every point settled in the 10 uA state
-set transistor_iout {}
-foreach {temp values} $points {
-    set reached [lindex $values 0]
-    set outputs {}
-    foreach {average ripple} [lrange $values 1 end] {
-        if {$reached < 4.999e-6 || $average < 5e-6 || $ripple > 1e-3 * $average} {
-            fail "transistors at $temp C did not settle: end $reached s, $average A, ripple $ripple A"
-        }
-        lappend outputs $average
-    }
-    dict set transistor_iout $temp $outputs
-}
+append deck "[sweep_control transistors $sweep_temps].endc\n.end\n"
+simulate transistors $deck
+set transistor_iout [sweep_currents transistors $sweep_temps]
 
 # Fit I0 and a1 to a3 to the mean output at the fit temperatures
 set offsets {}
@@ -203,15 +188,9 @@ if {![regsub -line $instance $circuit {nmodel \1 sbgmodel} circuit]} {
 set card [format ".model sbgmodel skybiasgen_va i0=%.8g a1=%.8g a2=%.8g a3=%.8g t0=%g tau=%.8g iactive=%.8g ipd=%.8g" \
     $i0 $a1 $a2 $a3 $t0 $tau $iactive $ipd]
 set deck "skybiasgen model over temperature\n$header$circuit\n$card\n.control\npre_osdi $osdi\n"
-append deck "[sweep_control $model_temps].endc\n.end\n"
-set model_iout {}
-foreach {temp values} [sweep_points [simulate model $deck] model $model_temps 9] {
-    set outputs {}
-    foreach {average ripple} [lrange $values 1 end] {
-        lappend outputs $average
-    }
-    dict set model_iout $temp $outputs
-}
+append deck "[sweep_control model $model_temps].endc\n.end\n"
+simulate model $deck
+set model_iout [sweep_currents model $model_temps]
 
 # Compare at the check temperatures, every output
 set reference {}
