@@ -93,7 +93,7 @@ The rows of signoff/skybiasgen.toml simulate the extracted core with the other f
 blocks as schematics (transistors with estimated wire loads). core_current is the drawn
 core alone in signoff/sbg_core.toml. Every figure comes from the runs `signoff run
 signoff/skybiasgen.toml` and `signoff run signoff/sbg_core.toml` that `.ci/run` made on a
-clean clone of commit fe2995b. Both ended in SIGNOFF PASS. doc/datasheet.md holds the
+clean clone of commit fe5c0ff. Both ended in SIGNOFF PASS. doc/datasheet.md holds the
 same figures with the crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of the first run "schematic", and its
@@ -118,10 +118,10 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.2 % | 56.2 % | 56.4 % | extracted |
 | Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 82.9 % | 83.2 % | 82.9 % | extracted |
 | Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.54 us | | extracted |
-| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0010 % | 0.0005 % | 0.0018 % | extracted |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0010 % | 0.0006 % | 0.0017 % | extracted |
 | Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.86 % | 0.95 % | 0.72 % | extracted |
 | Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA | extracted |
-| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0010 | 0.0001 | 0.0009 | extracted |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0001 | 0.0002 | extracted |
 
 Against the schematic core with its estimated loads, the extraction moved the phase
 margin down by 0.1 to 1.4 deg and the ff_hot wake-up from 0.37 to 0.38 us, and left the

@@ -79,7 +79,7 @@ the other passive corner, temperature and supply.
 | Core reference current, both branches fed equally | corners | 9.14 | 10.00 | 11.02 | uA | L, R2 |
 
 The power-down current at tt and ss_cold is 2.8 nA and 0.3 nA, from the wake runs of the
-model testbench in R1, which start from zero with PD high. The supply current at
+model testbench in R1 and R6, which start from zero with PD high. The supply current at
 ss_cold and ff_hot comes from the same runs, at tt from the active_current row.
 
 The noise figures come from ngspice's .noise at an operating point taken from a 500 us
@@ -136,17 +136,17 @@ ipd. Compile it with `openvaf models/skybiasgen.va` and load it in ngspice with
 (tau ln 100), so the model leaves out the overshoot of the wake.
 
 The model testbench fits the coefficients at each corner from the transistors at 5, 25,
-45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. Those are
-the figures of R1:
+45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. These
+figures come from R6:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.096 | -9.555e-05 | -2.539e-07 | 8.741e-10 | 89.1 | 38.0 | 2.8 | 0.0010 % | 0.86 % |
-| ss_cold | 9.2376 | -1.061e-04 | -1.567e-07 | -3.876e-10 | 115.7 | 34.0 | 0.3 | 0.0005 % | 0.95 % |
-| ff_hot | 11.168 | -8.552e-05 | -2.147e-07 | 3.202e-09 | 81.6 | 42.5 | 71.6 | 0.0018 % | 0.72 % |
+| tt | 10.096 | -9.551e-05 | -2.567e-07 | 9.499e-10 | 89.1 | 38.0 | 2.8 | 0.0010 % | 0.86 % |
+| ss_cold | 9.2376 | -1.060e-04 | -1.574e-07 | -3.790e-10 | 115.7 | 34.0 | 0.3 | 0.0006 % | 0.95 % |
+| ff_hot | 11.168 | -8.550e-05 | -2.143e-07 | 3.195e-09 | 81.6 | 42.5 | 71.6 | 0.0017 % | 0.72 % |
 
-The worst errors lie near the six-digit resolution of the figures that ngspice prints,
-so they show that the cubic follows the transistors to about 0.002 %, not more exactly.
+The model's drift lies within 0.0003 points of the transistors' drift over the same
+eleven temperatures at every corner.
 
 ## Sources
 
@@ -162,3 +162,4 @@ own table.
 | R3 | `make crossings` on commit 2b3ef62, recorded in doc/crossings.rst (same circuits and core layout) |
 | R4 | `signoff sim signoff/skybiasgen.toml noise --corner C` for each corner, on commit 9cee76f |
 | R5 | `tclsh scripts/device_area.tcl`, W x L of every device summed |
+| R6 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit fe5c0ff, SIGNOFF PASS, whose model testbench measures its sweeps in benches/measure.tcl; every row other than the model's reads as in R1 |
