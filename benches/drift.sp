@@ -1,6 +1,5 @@
 skybiasgen output drift over temperature
 
-.include circuits/skybiasgen.spice
 .include benches/fixture.spice
 
 * supplies
@@ -9,18 +8,13 @@ vctl vctl 0 {vdd_ctl}
 
 * PD high from zero, a wake at 1 us
 vin in 0 pwl(0 {vdd_ctl} 1u {vdd_ctl} 1.02u 0)
-xdrv in pd vctl tb_pd_driver
 
-* block, output probes and next-stage loads
-xdut vdd 0 pd iout0 iout1 iout2 iout3 skybiasgen
+* block with its PD driver and loads, and the output probes
+xdut in vctl vdd pd iout0 iout1 iout2 iout3 o0 o1 o2 o3 tb_block
 vm0 iout0 o0 0
 vm1 iout1 o1 0
 vm2 iout2 o2 0
 vm3 iout3 o3 0
-xl0 o0 tb_load
-xl1 o1 tb_load
-xl2 o2 tb_load
-xl3 o3 tb_load
 
 .option method=gear reltol=1e-4
 .save i(vm0) i(vm1) i(vm2) i(vm3)

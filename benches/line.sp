@@ -1,6 +1,5 @@
 skybiasgen line regulation over VDD
 
-.include circuits/skybiasgen.spice
 .include benches/fixture.spice
 
 * supplies
@@ -9,20 +8,17 @@ vctl vctl 0 {vdd_ctl}
 
 * PD high from zero, a wake at 1 us
 vin in 0 pwl(0 {vdd_ctl} 1u {vdd_ctl} 1.02u 0)
-xdrv in pd vctl tb_pd_driver
 
-* block, output probes and next-stage loads
-xdut vdd 0 pd iout0 iout1 iout2 iout3 skybiasgen
+* block with its PD driver and loads, and the output probes
+xdut in vctl vdd pd iout0 iout1 iout2 iout3 o0 o1 o2 o3 tb_block
 vm0 iout0 o0 0
 vm1 iout1 o1 0
 vm2 iout2 o2 0
 vm3 iout3 o3 0
-xl0 o0 tb_load
-xl1 o1 tb_load
-xl2 o2 tb_load
-xl3 o3 tb_load
 
 .option method=gear reltol=1e-4
+.csparam supply_min={vdd_min}
+.csparam supply_max={vdd_max}
 .save i(vm0) i(vm1) i(vm2) i(vm3)
 
 .control
@@ -37,9 +33,9 @@ let supply = 0
 tran 1n 5u uic
 wrdata line_reference i(vm0) i(vm1) i(vm2) i(vm3)
 
-* wake and settle at each VDD, 1.08 to 1.32 V in 40 mV steps
+* wake and settle at each VDD, over the supply range in six equal steps
 while const.step < const.points
-  let const.supply = 1.08 + 0.04 * const.step
+  let const.supply = supply_min + (supply_max - supply_min) / 6 * const.step
   alter vdd dc = $&const.supply
   tran 1n 5u uic
 

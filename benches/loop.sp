@@ -1,6 +1,5 @@
 skybiasgen core loop phase margin
 
-.include circuits/skybiasgen.spice
 .include benches/fixture.spice
 
 * supplies
@@ -9,18 +8,13 @@ vctl vctl 0 {vdd_ctl}
 
 * PD held low
 vin in 0 0
-xdrv in pd vctl tb_pd_driver
 
-* block, output probes and next-stage loads
-xdut vdd 0 pd iout0 iout1 iout2 iout3 out vg skybiasgen_open
+* block with its PD driver and loads, and the output probes
+xdut in vctl vdd pd iout0 iout1 iout2 iout3 o0 o1 o2 o3 out vg tb_block_open
 vm0 iout0 o0 0
 vm1 iout1 o1 0
 vm2 iout2 o2 0
 vm3 iout3 o3 0
-xl0 o0 tb_load
-xl1 o1 tb_load
-xl2 o2 tb_load
-xl3 o3 tb_load
 
 * probe at the break, series voltage and shunt current injection
 vinj vg out dc 0 ac 1

@@ -181,9 +181,9 @@ if {[lsearch -real $model_temps $corner_temp] < 0} {
     lappend model_temps $corner_temp
 }
 set circuit [circuit_of drift]
-set instance {^xdut (vdd 0 pd iout0 iout1 iout2 iout3) skybiasgen$}
-if {![regsub -line $instance $circuit {nmodel \1 sbgmodel} circuit]} {
-    fail "benches/drift.sp has no skybiasgen instance to replace"
+set instance {^(xdut in vctl vdd pd iout0 iout1 iout2 iout3 o0 o1 o2 o3) tb_block$}
+if {![regsub -line $instance $circuit {\1 tb_model} circuit]} {
+    fail "benches/drift.sp has no tb_block instance to replace"
 }
 set card [format ".model sbgmodel skybiasgen_va i0=%.8g a1=%.8g a2=%.8g a3=%.8g t0=%g tau=%.8g iactive=%.8g ipd=%.8g" \
     $i0 $a1 $a2 $a3 $t0 $tau $iactive $ipd]

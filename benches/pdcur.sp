@@ -1,6 +1,5 @@
 skybiasgen supply current in power-down
 
-.include circuits/skybiasgen.spice
 .include benches/fixture.spice
 
 * supplies
@@ -9,21 +8,17 @@ vctl vctl 0 {vdd_ctl}
 
 * PD high from zero, a wake at 2 us, power-down again from 6 us
 vin in 0 pwl(0 {vdd_ctl} 2u {vdd_ctl} 2.02u 0 6u 0 6.02u {vdd_ctl})
-xdrv in pd vctl tb_pd_driver
 
-* block, output probes and next-stage loads
-xdut vdd 0 pd iout0 iout1 iout2 iout3 skybiasgen
+* block with its PD driver and loads, and the output probes
+xdut in vctl vdd pd iout0 iout1 iout2 iout3 o0 o1 o2 o3 tb_block
 vm0 iout0 o0 0
 vm1 iout1 o1 0
 vm2 iout2 o2 0
 vm3 iout3 o3 0
-xl0 o0 tb_load
-xl1 o1 tb_load
-xl2 o2 tb_load
-xl3 o3 tb_load
 
 .option method=gear reltol=1e-4
-.save i(vdd) i(vm0)
+.csparam vsupply={vdd}
+.save v(pd) i(vdd) i(vm0)
 
 .control
 tran 2n 16u uic
@@ -32,6 +27,13 @@ tran 2n 16u uic
 meas tran iawake avg i(vm0) from=5u to=6u
 if iawake lt 5e-6
   echo "wake failed before power-down: iawake = $&iawake"
+  quit 1
+end
+
+* check that PD is high over the window, so a driver of the wrong sense can't pass
+meas tran pdlow min v(pd) from=11u to=16u
+if pdlow lt vsupply / 2
+  echo "PD is not high over the window: v(pd) falls to $&pdlow V"
   quit 1
 end
 

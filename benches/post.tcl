@@ -204,11 +204,13 @@ proc drift {} {
     }
 }
 
-# Line regulation over VDD 1.08 to 1.32 V, (max - min) / current at the corner's VDD
+# Line regulation over the supply range, (max - min) / current at the corner's VDD
 proc line {} {
     # Follow the sweep of benches/line.sp
     set points 7
     set run_end 5e-6
+    set supply_min [setting SIGNOFF_VDD_MIN]
+    set supply_max [setting SIGNOFF_VDD_MAX]
 
     set labels {}
     set ends {}
@@ -216,7 +218,8 @@ proc line {} {
     set ripples {}
     sweep_point line_reference "line reference at [setting SIGNOFF_VDD] V" $run_end
     for {set step 0} {$step < $points} {incr step} {
-        sweep_point line_$step "line point at [format %g [expr {1.08 + 0.04 * $step}]] V" $run_end
+        set supply [expr {$supply_min + ($supply_max - $supply_min) / ($points - 1) * $step}]
+        sweep_point line_$step "line point at [format %g $supply] V" $run_end
     }
     check_count line $points
     check_settled $labels $ends $currents $ripples

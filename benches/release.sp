@@ -1,44 +1,28 @@
 skybiasgen kick release point against the final branch current
 
-.include circuits/skybiasgen.spice
 .include benches/fixture.spice
 
 * supplies
 vdd vdd 0 {vdd}
 vctl vctl 0 {vdd_ctl}
 
-* whole block, woken at 1 us, for the final branch current
+* whole block with its driver and loads, woken at 1 us, for the final branch current
 vin in 0 pwl(0 {vdd_ctl} 1u {vdd_ctl} 1.02u 0)
-xdrv in pd vctl tb_pd_driver
-xdut vdd 0 pd iout0 iout1 iout2 iout3 skybiasgen
-xl0 iout0 tb_load
-xl1 iout1 tb_load
-xl2 iout2 tb_load
-xl3 iout3 tb_load
+xdut in vctl vdd pd iout0 iout1 iout2 iout3 iout0 iout1 iout2 iout3 tb_block
 
 * start-up cell on its own core, with VG ramped slowly through the release
-* The OTA only loads IBN and the core here; its output goes to a dummy load.
 vpd_start pd_start 0 0
 vg vg 0 pwl(0 {vdd} 1u {vdd})
-xcore va_core vb 0 sbg_core
+xrig vg va va_core pd_start vdd tb_release_rig
 vpa va va_core 0
-xmirror vg va vb ibn vdd sbg_mirror
-xota vb va_core ota_out ibn vdd 0 sbg_ota
-cota ota_out 0 1p
-xstart pd_start vg va_core ibn vdd 0 sbg_startup
 
 .option method=gear reltol=1e-4
 .csparam vsupply={vdd}
 .csparam vcontrol={vdd_ctl}
-.save i(vpa) v(xstart.kick_g) v(xdut.vg) @n.xdut.xblock.xmirror.xma.nsg13_lv_pmos[ids]
 
 .control
-* Three sigma of each independent error, as threshold shifts:
-* copy against MA 1.4 mV, comparator 4.5 mV, OTA 1.9 mV, MB against MA 1.65 mV.
-let shift_copy = 0.0014
-let shift_comparator = 0.0045
-let shift_ota = 0.0019
-let shift_mb = 0.00165
+* The fixture names the shifted devices and their three-sigma shifts for the block.
+save i(vpa) v(xrig.xstart.kick_g) v(xdut.xtop.vg) $ma_ids
 let low = 1000
 let high = 0
 let trip = vector(3)
@@ -55,11 +39,11 @@ foreach temp_c 0 85
   while run < 3
     let shift_a = (run = 1) * shift_ota
     let shift_b = (run = 2) * shift_mb
-    alter @n.xdut.xblock.xota.xm1.nsg13_lv_nmos[delvto] = $&shift_a
-    alter @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[delvto] = $&shift_b
+    alter $ota_vto = $&shift_a
+    alter $mb_vto = $&shift_b
     tran 2n 5u uic
-    meas tran ifinal avg @n.xdut.xblock.xmirror.xma.nsg13_lv_pmos[ids] from=4u to=5u
-    meas tran vgfinal avg v(xdut.vg) from=4u to=5u
+    meas tran ifinal avg $ma_ids from=4u to=5u
+    meas tran vgfinal avg v(xdut.xtop.vg) from=4u to=5u
     let const.final[const.run] = ifinal
     if run = 0
       let const.vg_final = vgfinal
@@ -67,8 +51,8 @@ foreach temp_c 0 85
     setplot const
     let run = run + 1
   end
-  alter @n.xdut.xblock.xota.xm1.nsg13_lv_nmos[delvto] = 0
-  alter @n.xdut.xblock.xmirror.xmb.nsg13_lv_pmos[delvto] = 0
+  alter $ota_vto = 0
+  alter $mb_vto = 0
 
   * branch current where the kick lets go, nominal, copy shifted, comparator shifted
   * The ramp runs from 120 mV above the final VG to 20 mV below it in 40 us, slowly
@@ -81,16 +65,16 @@ foreach temp_c 0 85
   while run < 3
     let shift_a = (run = 1) * shift_copy
     let shift_b = (run = 2) * shift_comparator
-    alter @n.xstart.xms.nsg13_lv_pmos[delvto] = $&shift_a
-    alter @n.xstart.xcn2.nsg13_lv_nmos[delvto] = $&shift_b
+    alter $copy_vto = $&shift_a
+    alter $comparator_vto = $&shift_b
     tran 10n 42u uic
-    meas tran itrip find i(vpa) when v(xstart.kick_g)=0.5 fall=1
+    meas tran itrip find i(vpa) when v(xrig.xstart.kick_g)=$&kick_level fall=1
     let const.trip[const.run] = itrip
     setplot const
     let run = run + 1
   end
-  alter @n.xstart.xms.nsg13_lv_pmos[delvto] = 0
-  alter @n.xstart.xcn2.nsg13_lv_nmos[delvto] = 0
+  alter $copy_vto = 0
+  alter $comparator_vto = 0
 
   * worst release point, the linear sum of the shifts
   let dcopy = abs(trip[1] - trip[0])

@@ -155,3 +155,30 @@ VDD/2 threshold to 7 digits, but the form is not a threshold and can't be relied
 VDD/2, which tests/measure_test.tcl checks on known edges. The settling times moved by
 1 ps, because ``meas`` had also rounded the edge to 7 digits. Covered by the
 wakeup and wakeup_imbalance rows.
+
+One set of testbenches for two blocks
+-------------------------------------
+
+The testbenches serve both blocks through benches/fixture.spice, which picks the block
+with the parameter ``block_hv`` that each configuration sets in its own include
+(benches/select_skybiasgen.spice and benches/select_skybiasgen_hv.spice). Three first
+forms failed on the 1.2 V block at tt before the fixture took its present one.
+
+Two definitions of each testbench subcircuit under a top-level ``.if`` ran the 3.3 V top in
+a 1.2 V run and stopped on "unknown subckt sbg_ota_hv", because ngspice keeps the first
+definition of a subcircuit whatever the condition. Each subcircuit is now defined once,
+with the ``.if`` inside it.
+
+ngspice resolves the subcircuits of both branches before it drops one, so the same run
+then stopped because the 3.3 V leaves were missing. The fixture now includes the
+schematics of every leaf of both blocks, and signoff puts its own netlists of the
+configuration's cells in place of the copies.
+
+With an ``.if`` in each of the PD driver, the block and the load, the 1.2 V mismatch row
+read 0.01479 against 0.01292 (`signoff sim signoff/skybiasgen.toml mismatch --samples
+30`), because ngspice also draws the mismatch of the branch that it drops, and those
+draws fell between the 1.2 V devices. The driver, the block and the four loads are now
+one subcircuit (``tb_block``) under a single ``.if`` with the 1.2 V branch first, so every
+1.2 V device draws as before. The same sample run read 0.01291531 again, and a whole
+`signoff run signoff/skybiasgen.toml` gave every figure of values.csv exactly as before the
+change. Covered by every row of signoff/skybiasgen.toml.

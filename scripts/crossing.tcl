@@ -1,26 +1,33 @@
 #!/usr/bin/env tclsh
 # Crossing run of one testbench
 #
-# usage: tclsh scripts/crossing.tcl ?-core FILE? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?
+# usage: tclsh scripts/crossing.tcl ?-core FILE? ?-block BLOCK? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?
 # Runs benches/BENCH.sp on transistors at a pairing of MOS corner, passive corner,
 # temperature and supply that the locked corners leave out. FILE is the netlist of
 # sbg_core, relative to the project root, by default the extraction that
 # `signoff extract signoff/sbg_core.toml sbg_core` writes to build/extracted/sbg_core.spice.
+# BLOCK is skybiasgen (the default) or skybiasgen_hv, whose configuration in signoff/
+# names the cells and whose benches/select_BLOCK.spice picks the testbenches' fixture.
 # SEED picks the kit's mismatch models; LOAD_W and LOAD_L resize the next-stage load diode.
 
-set usage "usage: crossing.tcl ?-core FILE? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
+set usage "usage: crossing.tcl ?-core FILE? ?-block BLOCK? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
 set extracted build/extracted/sbg_core.spice
 set core $extracted
+set block skybiasgen
 
 # Take the leading options
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
-    if {$option ne "-core" || [llength $argv] < 2} {
+    if {$option ni {-core -block} || [llength $argv] < 2} {
         puts stderr "crossing.tcl: bad option $option\n$usage"
         exit 2
     }
-    set core [lindex $argv 1]
+    set [string range $option 1 end] [lindex $argv 1]
     set argv [lrange $argv 2 end]
+}
+if {$block ni {skybiasgen skybiasgen_hv}} {
+    puts stderr "crossing.tcl: no block $block\n$usage"
+    exit 2
 }
 if {[llength $argv] < 7} {
     puts stderr $usage
@@ -32,8 +39,8 @@ if {$seed eq "-"} {set seed ""}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 set models $pdk/libs.tech/ngspice/models
-set run_dir $root/build/crossings/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}]
-set run "crossing $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]"
+set run_dir $root/build/crossings/$block/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}]
+set run "crossing $block $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]"
 
 # Read a file whole
 proc slurp {path} {
@@ -66,6 +73,19 @@ if {![regexp -nocase -line {^\s*\.subckt\s+sbg_core\s} [slurp $core_path]]} {
 }
 file mkdir $run_dir
 
+# Take the block's cells and supply range from its configuration and limits
+set config [slurp $root/signoff/$block.toml]
+if {![regexp -line {^cells = \[(.*)\]$} $config -> cell_list]} {
+    puts stderr "$run: signoff/$block.toml lists no cells"
+    exit 1
+}
+set cells [lsearch -all -inline -not [string map {\" "" , " "} $cell_list] sbg_core]
+set limits [slurp $root/signoff/$block.limits.toml]
+if {![regexp -line {vdd_min = ([0-9.]+), vdd_max = ([0-9.]+)} $limits -> vdd_min vdd_max]} {
+    puts stderr "$run: signoff/$block.limits.toml gives no supply range"
+    exit 1
+}
+
 # Choose the model sections
 set suffix [expr {$seed ne "" ? "_mismatch" : ""}]
 set header "* crossing $name: $process MOS, $passives passives, $temp C, $vdd V, core=$core_label\n"
@@ -78,8 +98,13 @@ append header ".lib $models/cornerDIO.lib dio_tt\n"
 append header ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
 append header ".option seed=[expr {$seed ne "" ? $seed : 1}]\n"
 append header ".temp $temp\n.param vdd=$vdd\n.param vdd_ctl=$vdd_ctl\n"
+append header ".param vdd_min=$vdd_min\n.param vdd_max=$vdd_max\n"
+append header ".include $root/benches/select_$block.spice\n"
+
+# Give the core and the cells first, because ngspice keeps a subcircuit's first definition
+# and the fixture includes every leaf's schematic again.
 append header ".include $core_path\n"
-foreach cell {sbg_ota sbg_mirror sbg_startup sbg_outbank} {
+foreach cell $cells {
     append header ".include $root/circuits/$cell.spice\n"
 }
 
@@ -90,7 +115,9 @@ set body [join [lrange [split $deck \n] 1 end] \n]
 regsub -all -line {^\.include (circuits|benches)/} $body ".include $root/\\1/" body
 if {$load_w ne ""} {
     set fixture [slurp $root/benches/fixture.spice]
-    regsub -line {^(xmload OUT OUT 0 0 sg13_lv_nmos) w=\S+ l=\S+} $fixture "\\1 w=$load_w l=$load_l" fixture
+    set model [expr {$block eq "skybiasgen" ? "sg13_lv_nmos" : "sg13_hv_nmos"}]
+    regsub -line "^(xmload OUT OUT 0 0 $model) w=\\S+ l=\\S+" $fixture "\\1 w=$load_w l=$load_l" fixture
+    regsub -all -line {^\.include \.\./} $fixture ".include $root/" fixture
     set f [open $run_dir/fixture.spice w]
     puts $f $fixture
     close $f
@@ -112,14 +139,13 @@ cd $run_dir
 # Line-buffer the output, since a note on stderr can otherwise land in the middle of a printed figure.
 set failed [catch {exec stdbuf -oL ngspice -b run.sp > run.log 2>@1} message options]
 
-# Run the bench's post script, as signoff does, where signoff/skybiasgen.toml names one
-set config [slurp $root/signoff/skybiasgen.toml]
+# Run the bench's post script, as signoff does, where the block's configuration names one
 set post ""
 foreach entry [lrange [regexp -all -inline -indices -line {^\[\[bench\]\]$} $config] 0 end] {
     set start [lindex $entry 1]
     set next [string first "\n\[\[" $config $start]
-    set block [string range $config $start [expr {$next < 0 ? "end" : $next}]]
-    if {[regexp -line "^name = \"$bench\"$" $block] && [regexp -line {^post = "(.*)"$} $block -> post]} {
+    set entry_text [string range $config $start [expr {$next < 0 ? "end" : $next}]]
+    if {[regexp -line "^name = \"$bench\"$" $entry_text] && [regexp -line {^post = "(.*)"$} $entry_text -> post]} {
         break
     }
 }
@@ -127,6 +153,8 @@ if {!$failed && $post ne ""} {
     set ::env(SIGNOFF_DIR) $run_dir
     set ::env(SIGNOFF_VDD) $vdd
     set ::env(SIGNOFF_VDD_CTL) $vdd_ctl
+    set ::env(SIGNOFF_VDD_MIN) $vdd_min
+    set ::env(SIGNOFF_VDD_MAX) $vdd_max
     set ::env(SIGNOFF_TEMP) $temp
     cd $root
     set failed [catch {exec {*}$post >> $run_dir/run.log 2>@1} message options]

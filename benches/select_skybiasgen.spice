@@ -1,0 +1,2 @@
+* Block under test: skybiasgen, 1.2 V
+.param block_hv = 0

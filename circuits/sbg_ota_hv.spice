@@ -1,0 +1,174 @@
+* Core loop OTA, thick oxide
+
+.subckt sbg_ota_hv INP INN OUT TAIL VDD VSS
+
+* input pair
+* 160 um2 each holds its share of the offset to 0.50 mV sigma; W/L 40 gives gm/Id near 19 at 2.5 uA,
+* and 80 um of width keeps the drain load on d1 and d2 near 26 fF. Bulk on VDD lifts TAIL for headroom.
+xm1 d1 INP TAIL VDD sg13_hv_pmos w=80u l=2u ng=8
+xm2 d2 INN TAIL VDD sg13_hv_pmos w=80u l=2u ng=8
+
+* NMOS diode loads
+* 16 um2 in five 1.6 um fingers: the size that gives the least offset at a 10 MHz pole on d1 and d2
+xm3 d1 d1 s3 VSS sg13_hv_nmos w=8u l=2u ng=5
+xm4 d2 d2 s4 VSS sg13_hv_nmos w=8u l=2u ng=5
+
+* NMOS mirrors
+* four of the load's five fingers: 2 uA a branch, which sets the loop's unity gain near 1.6 to 1.9 MHz
+xm5 c5 d1 s5 VSS sg13_hv_nmos w=6.4u l=2u ng=4
+xm6 c6 d2 s6 VSS sg13_hv_nmos w=6.4u l=2u ng=4
+
+* mirror cascodes
+* Gates on TAIL hold c5 and c6 near 0.78 V wherever OUT rests, so the mirrors' drains stay put:
+* systematic offset under 0.07 mV. W/L 0.5 sets that level; OUT keeps 60 dB of gain down to 0.75 V.
+xm9 OUT TAIL c5 VSS sg13_hv_nmos w=2u l=4u ng=1
+xm10 p TAIL c6 VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* PMOS mirror
+* 16 um2 at 2 uA with R7 and R8: 0.20 mV of offset and its pole on p near 11 MHz
+xm7 p p s7 VDD sg13_hv_pmos w=8u l=2u ng=1
+xm8 OUT p s8 VDD sg13_hv_pmos w=8u l=2u ng=1
+
+* clamps across R3 to R6
+* Off at the normal 0.25 to 0.27 V drop (0.7 nA at ff_hot), they let the loads take the whole tail in an
+* overload, so TAIL stays low and the input device with the higher gate turns off.
+* Without them both sides clip at the resistors and the loop locks at 150 uA.
+xc3 s3 s3 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+xc4 s4 s4 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+xc5 s5 s5 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+xc6 s6 s6 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+
+* unit segment w=1u l=26.2u, about 6.8 kOhm, as in the core
+* R3 and R4, 16 segments, 0.27 V at 2.5 uA: divides the loads' share of the offset by 5.7
+* R3, s3 to VSS
+xr3_1 s3 r3_2 VSS rppd w=1u l=26.2u
+xr3_2 r3_2 r3_3 VSS rppd w=1u l=26.2u
+xr3_3 r3_3 r3_4 VSS rppd w=1u l=26.2u
+xr3_4 r3_4 r3_5 VSS rppd w=1u l=26.2u
+xr3_5 r3_5 r3_6 VSS rppd w=1u l=26.2u
+xr3_6 r3_6 r3_7 VSS rppd w=1u l=26.2u
+xr3_7 r3_7 r3_8 VSS rppd w=1u l=26.2u
+xr3_8 r3_8 r3_9 VSS rppd w=1u l=26.2u
+xr3_9 r3_9 r3_10 VSS rppd w=1u l=26.2u
+xr3_10 r3_10 r3_11 VSS rppd w=1u l=26.2u
+xr3_11 r3_11 r3_12 VSS rppd w=1u l=26.2u
+xr3_12 r3_12 r3_13 VSS rppd w=1u l=26.2u
+xr3_13 r3_13 r3_14 VSS rppd w=1u l=26.2u
+xr3_14 r3_14 r3_15 VSS rppd w=1u l=26.2u
+xr3_15 r3_15 r3_16 VSS rppd w=1u l=26.2u
+xr3_16 r3_16 VSS VSS rppd w=1u l=26.2u
+
+* R4, s4 to VSS
+xr4_1 s4 r4_2 VSS rppd w=1u l=26.2u
+xr4_2 r4_2 r4_3 VSS rppd w=1u l=26.2u
+xr4_3 r4_3 r4_4 VSS rppd w=1u l=26.2u
+xr4_4 r4_4 r4_5 VSS rppd w=1u l=26.2u
+xr4_5 r4_5 r4_6 VSS rppd w=1u l=26.2u
+xr4_6 r4_6 r4_7 VSS rppd w=1u l=26.2u
+xr4_7 r4_7 r4_8 VSS rppd w=1u l=26.2u
+xr4_8 r4_8 r4_9 VSS rppd w=1u l=26.2u
+xr4_9 r4_9 r4_10 VSS rppd w=1u l=26.2u
+xr4_10 r4_10 r4_11 VSS rppd w=1u l=26.2u
+xr4_11 r4_11 r4_12 VSS rppd w=1u l=26.2u
+xr4_12 r4_12 r4_13 VSS rppd w=1u l=26.2u
+xr4_13 r4_13 r4_14 VSS rppd w=1u l=26.2u
+xr4_14 r4_14 r4_15 VSS rppd w=1u l=26.2u
+xr4_15 r4_15 r4_16 VSS rppd w=1u l=26.2u
+xr4_16 r4_16 VSS VSS rppd w=1u l=26.2u
+
+* R5 and R6, 20 segments, the same 0.27 V at the mirrors' 2 uA
+* R5, s5 to VSS
+xr5_1 s5 r5_2 VSS rppd w=1u l=26.2u
+xr5_2 r5_2 r5_3 VSS rppd w=1u l=26.2u
+xr5_3 r5_3 r5_4 VSS rppd w=1u l=26.2u
+xr5_4 r5_4 r5_5 VSS rppd w=1u l=26.2u
+xr5_5 r5_5 r5_6 VSS rppd w=1u l=26.2u
+xr5_6 r5_6 r5_7 VSS rppd w=1u l=26.2u
+xr5_7 r5_7 r5_8 VSS rppd w=1u l=26.2u
+xr5_8 r5_8 r5_9 VSS rppd w=1u l=26.2u
+xr5_9 r5_9 r5_10 VSS rppd w=1u l=26.2u
+xr5_10 r5_10 r5_11 VSS rppd w=1u l=26.2u
+xr5_11 r5_11 r5_12 VSS rppd w=1u l=26.2u
+xr5_12 r5_12 r5_13 VSS rppd w=1u l=26.2u
+xr5_13 r5_13 r5_14 VSS rppd w=1u l=26.2u
+xr5_14 r5_14 r5_15 VSS rppd w=1u l=26.2u
+xr5_15 r5_15 r5_16 VSS rppd w=1u l=26.2u
+xr5_16 r5_16 r5_17 VSS rppd w=1u l=26.2u
+xr5_17 r5_17 r5_18 VSS rppd w=1u l=26.2u
+xr5_18 r5_18 r5_19 VSS rppd w=1u l=26.2u
+xr5_19 r5_19 r5_20 VSS rppd w=1u l=26.2u
+xr5_20 r5_20 VSS VSS rppd w=1u l=26.2u
+
+* R6, s6 to VSS
+xr6_1 s6 r6_2 VSS rppd w=1u l=26.2u
+xr6_2 r6_2 r6_3 VSS rppd w=1u l=26.2u
+xr6_3 r6_3 r6_4 VSS rppd w=1u l=26.2u
+xr6_4 r6_4 r6_5 VSS rppd w=1u l=26.2u
+xr6_5 r6_5 r6_6 VSS rppd w=1u l=26.2u
+xr6_6 r6_6 r6_7 VSS rppd w=1u l=26.2u
+xr6_7 r6_7 r6_8 VSS rppd w=1u l=26.2u
+xr6_8 r6_8 r6_9 VSS rppd w=1u l=26.2u
+xr6_9 r6_9 r6_10 VSS rppd w=1u l=26.2u
+xr6_10 r6_10 r6_11 VSS rppd w=1u l=26.2u
+xr6_11 r6_11 r6_12 VSS rppd w=1u l=26.2u
+xr6_12 r6_12 r6_13 VSS rppd w=1u l=26.2u
+xr6_13 r6_13 r6_14 VSS rppd w=1u l=26.2u
+xr6_14 r6_14 r6_15 VSS rppd w=1u l=26.2u
+xr6_15 r6_15 r6_16 VSS rppd w=1u l=26.2u
+xr6_16 r6_16 r6_17 VSS rppd w=1u l=26.2u
+xr6_17 r6_17 r6_18 VSS rppd w=1u l=26.2u
+xr6_18 r6_18 r6_19 VSS rppd w=1u l=26.2u
+xr6_19 r6_19 r6_20 VSS rppd w=1u l=26.2u
+xr6_20 r6_20 VSS VSS rppd w=1u l=26.2u
+
+* R7 and R8, 16 segments, 0.22 V at 2 uA: divides the PMOS mirror's offset by 3.9; OUT keeps
+* 60 dB of gain up to VDD - 0.47 V, 0.19 V above where it rests at ff_hot
+* R7, VDD to s7
+xr7_1 VDD r7_2 VSS rppd w=1u l=26.2u
+xr7_2 r7_2 r7_3 VSS rppd w=1u l=26.2u
+xr7_3 r7_3 r7_4 VSS rppd w=1u l=26.2u
+xr7_4 r7_4 r7_5 VSS rppd w=1u l=26.2u
+xr7_5 r7_5 r7_6 VSS rppd w=1u l=26.2u
+xr7_6 r7_6 r7_7 VSS rppd w=1u l=26.2u
+xr7_7 r7_7 r7_8 VSS rppd w=1u l=26.2u
+xr7_8 r7_8 r7_9 VSS rppd w=1u l=26.2u
+xr7_9 r7_9 r7_10 VSS rppd w=1u l=26.2u
+xr7_10 r7_10 r7_11 VSS rppd w=1u l=26.2u
+xr7_11 r7_11 r7_12 VSS rppd w=1u l=26.2u
+xr7_12 r7_12 r7_13 VSS rppd w=1u l=26.2u
+xr7_13 r7_13 r7_14 VSS rppd w=1u l=26.2u
+xr7_14 r7_14 r7_15 VSS rppd w=1u l=26.2u
+xr7_15 r7_15 r7_16 VSS rppd w=1u l=26.2u
+xr7_16 r7_16 s7 VSS rppd w=1u l=26.2u
+
+* R8, VDD to s8
+xr8_1 VDD r8_2 VSS rppd w=1u l=26.2u
+xr8_2 r8_2 r8_3 VSS rppd w=1u l=26.2u
+xr8_3 r8_3 r8_4 VSS rppd w=1u l=26.2u
+xr8_4 r8_4 r8_5 VSS rppd w=1u l=26.2u
+xr8_5 r8_5 r8_6 VSS rppd w=1u l=26.2u
+xr8_6 r8_6 r8_7 VSS rppd w=1u l=26.2u
+xr8_7 r8_7 r8_8 VSS rppd w=1u l=26.2u
+xr8_8 r8_8 r8_9 VSS rppd w=1u l=26.2u
+xr8_9 r8_9 r8_10 VSS rppd w=1u l=26.2u
+xr8_10 r8_10 r8_11 VSS rppd w=1u l=26.2u
+xr8_11 r8_11 r8_12 VSS rppd w=1u l=26.2u
+xr8_12 r8_12 r8_13 VSS rppd w=1u l=26.2u
+xr8_13 r8_13 r8_14 VSS rppd w=1u l=26.2u
+xr8_14 r8_14 r8_15 VSS rppd w=1u l=26.2u
+xr8_15 r8_15 r8_16 VSS rppd w=1u l=26.2u
+xr8_16 r8_16 s8 VSS rppd w=1u l=26.2u
+
+* estimated wire loads, ideal
+cwd1 d1 VSS 5f
+cwd2 d2 VSS 5f
+cwp p VSS 5f
+cwc5 c5 VSS 5f
+cwc6 c6 VSS 5f
+cws3 s3 VSS 5f
+cws4 s4 VSS 5f
+cws5 s5 VSS 5f
+cws6 s6 VSS 5f
+cws7 s7 VDD 5f
+cws8 s8 VDD 5f
+.ends
