@@ -107,7 +107,7 @@ crossings-hv: extract
 	$(CROSS_HV) ff_cold loop ff wcs 0 3.63 3.63 || touch build/crossings/skybiasgen_hv/failed; \
 	$(CROSS_HV) ss_hot loop ss bcs 85 2.97 2.97 || touch build/crossings/skybiasgen_hv/failed; \
 	$(CROSS_HV) load_08 wakeup tt typ 27 3.3 3.3 - 8u 1u || touch build/crossings/skybiasgen_hv/failed; \
-	$(CROSS_HV) load_13 wakeup tt typ 27 3.3 3.3 - 1u 4u || touch build/crossings/skybiasgen_hv/failed; \
+	$(CROSS_HV) load_13 wakeup tt typ 27 3.3 3.3 - 1u 2.4u || touch build/crossings/skybiasgen_hv/failed; \
 	for seed in $$(seq 1 30); do \
 	  $(CROSS_HV) ss_cold_mismatch wakeup ss wcs 0 2.97 2.97 $$seed || touch build/crossings/skybiasgen_hv/failed; \
 	done; \

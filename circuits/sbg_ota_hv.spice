@@ -4,9 +4,28 @@
 
 * input pair
 * 160 um2 each holds its share of the offset to 0.50 mV sigma; W/L 40 gives gm/Id near 19 at 2.5 uA,
-* and 80 um of width keeps the drain load on d1 and d2 near 26 fF. Bulk on VDD lifts TAIL for headroom.
-xm1 d1 INP TAIL VDD sg13_hv_pmos w=80u l=2u ng=8
-xm2 d2 INN TAIL VDD sg13_hv_pmos w=80u l=2u ng=8
+* and 80 um of width keeps the drain load on d1 and d2 near 26 fF. Bulk on VDD lifts the sources for headroom.
+xm1 d1 INP common VDD sg13_hv_pmos w=80u l=2u ng=8
+xm2 d2 INN common VDD sg13_hv_pmos w=80u l=2u ng=8
+
+* tail bound, 14 segments from TAIL to the pair, 0.5 V at 5 uA
+* With VG far down (a VDD ramp at 85 C) MC fed the pair 60 uA, the loads lifted the sources
+* above VB, both inputs conducted and the loop locked at 120 uA. The resistor holds the
+* tail near twice its current there and leaves MC 0.6 V of VSD at ss_cold.
+xrt1 TAIL rt_2 VSS rppd w=1u l=26.2u
+xrt2 rt_2 rt_3 VSS rppd w=1u l=26.2u
+xrt3 rt_3 rt_4 VSS rppd w=1u l=26.2u
+xrt4 rt_4 rt_5 VSS rppd w=1u l=26.2u
+xrt5 rt_5 rt_6 VSS rppd w=1u l=26.2u
+xrt6 rt_6 rt_7 VSS rppd w=1u l=26.2u
+xrt7 rt_7 rt_8 VSS rppd w=1u l=26.2u
+xrt8 rt_8 rt_9 VSS rppd w=1u l=26.2u
+xrt9 rt_9 rt_10 VSS rppd w=1u l=26.2u
+xrt10 rt_10 rt_11 VSS rppd w=1u l=26.2u
+xrt11 rt_11 rt_12 VSS rppd w=1u l=26.2u
+xrt12 rt_12 rt_13 VSS rppd w=1u l=26.2u
+xrt13 rt_13 rt_14 VSS rppd w=1u l=26.2u
+xrt14 rt_14 common VSS rppd w=1u l=26.2u
 
 * NMOS diode loads
 * 16 um2 in five 1.6 um fingers: the size that gives the least offset at a 10 MHz pole on d1 and d2
@@ -19,10 +38,10 @@ xm5 c5 d1 s5 VSS sg13_hv_nmos w=6.4u l=2u ng=4
 xm6 c6 d2 s6 VSS sg13_hv_nmos w=6.4u l=2u ng=4
 
 * mirror cascodes
-* Gates on TAIL hold c5 and c6 near 0.78 V wherever OUT rests, so the mirrors' drains stay put:
+* Gates on the pair's sources hold c5 and c6 near 0.78 V wherever OUT rests, so the mirrors' drains stay put:
 * systematic offset under 0.07 mV. W/L 0.5 sets that level; OUT keeps 60 dB of gain down to 0.75 V.
-xm9 OUT TAIL c5 VSS sg13_hv_nmos w=2u l=4u ng=1
-xm10 p TAIL c6 VSS sg13_hv_nmos w=2u l=4u ng=1
+xm9 OUT common c5 VSS sg13_hv_nmos w=2u l=4u ng=1
+xm10 p common c6 VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * PMOS mirror
 * 16 um2 at 2 uA with R7 and R8: 0.20 mV of offset and its pole on p near 11 MHz
@@ -31,7 +50,7 @@ xm8 OUT p s8 VDD sg13_hv_pmos w=8u l=2u ng=1
 
 * clamps across R3 to R6
 * Off at the normal 0.25 to 0.27 V drop (0.7 nA at ff_hot), they let the loads take the whole tail in an
-* overload, so TAIL stays low and the input device with the higher gate turns off.
+* overload, so the sources stay low and the input device with the higher gate turns off.
 * Without them both sides clip at the resistors and the loop locks at 150 uA.
 xc3 s3 s3 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 xc4 s4 s4 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
@@ -160,6 +179,7 @@ xr8_15 r8_15 r8_16 VSS rppd w=1u l=26.2u
 xr8_16 r8_16 s8 VSS rppd w=1u l=26.2u
 
 * estimated wire loads, ideal
+cwcommon common VSS 5f
 cwd1 d1 VSS 5f
 cwd2 d2 VSS 5f
 cwp p VSS 5f

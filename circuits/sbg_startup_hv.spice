@@ -85,7 +85,12 @@ xrst sense pdi VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * pair balances; short, to keep sense light
 xgn kick_g sense VSS VSS sg13_hv_nmos w=0.3u l=3u ng=1
 * an eighth of the branch current from VG
-xgp kick_g VG VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xgp kick_p VG VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+* switch off the pull-up once sense is near VDD
+* xgp's current grows with the branch current while xgn's is bounded, so with VG far down
+* (a VDD ramp at 85 C) xgp held the kick on against the comparator and the block stayed at
+* 150 uA. Wide and short, so it drops little below that.
+xgs kick_g sense kick_p VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 * keep the kick asserted at zero current
 * 0.25 to 0.3 uA, always on while PD is low. At zero current both stages are off, and this
@@ -162,6 +167,7 @@ cwsense sense VSS 3f
 cwcm cm VSS 3f
 cwctail ctail VSS 3f
 cwkick kick_g VSS 3f
+cwkickp kick_p VSS 3f
 cwtap tap VSS 5f
 cwsrep srep VSS 5f
 cwdet det VSS 3f

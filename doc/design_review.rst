@@ -212,3 +212,66 @@ faults between those parts.
      - low
      - The loop testbench joins the crossing runs at both pairings.
      - crossing runs ff_cold and ss_hot of the loop testbench in ``doc/crossings.rst``
+
+Review of the 3.3 V variant plan
+--------------------------------
+
+Once the 1.2 V block was signed off, the plan gained skybiasgen_hv, the same reference
+in thick-oxide devices around the drawn core. A reviewer with only the specification,
+the plan, the kit notes, the variant's locked limits and the landed netlists worked
+cases at the ends of its ranges on single-device probes of the kit's hv models. The
+blocks were then built to the fixed plan. They stay inside it (a current-mirror OTA
+with degenerated mirrors, a bounded kick after a pre-pull, the start-up principle of
+the 1.2 V cell), so no further review was made. The rows named below are those of
+``signoff/skybiasgen_hv.toml``, and the crossing runs of ``make crossings-hv`` are
+recorded in ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - OTA offset against mismatch and phase margin. A current-mirror OTA has four
+       matched pairs, and with its NMOS mirrors sized for a 10 MHz pole its offset sigma
+       reached 1.22 mV (1.12 % of Iout against 0.7 % budgeted). Mirrors sized for offset
+       instead cut the phase margin to 54 to 57 deg.
+     - medium
+     - Every pair is budgeted. The NMOS loads carry 16 rppd segments, the mirror outputs
+       20 and the PMOS mirror 16, so the OTA's offset sigma is 0.72 mV by hand with a
+       160 um2 input pair. Cascodes gated from the tail hold the mirror drains, which
+       keeps the systematic offset under 0.07 mV.
+     - mismatch row (30 seeds at tt); phase_margin at every corner; loop crossings
+       ff_cold and ss_hot
+   * - 17
+     - Loop bandwidth and wake-up with W/L 8 units. Units of 32/4 um run at gm/Id near
+       6, and a kick of 7 to 10 uA alone needs about 0.4 us to move the 3.5 pC on VG,
+       which puts the wake at the 1 us stretch.
+     - medium
+     - Units of 64/2 um in eight fingers (gm/Id 10 to 11.7). At each wake a pre-pull
+       shorts 28 of the kick's 36 segments until a detector on VG trips, about 0.1 V
+       above VG's rest, and the bounded kick takes over.
+     - wakeup and wakeup_fast rows; loop at every corner and at both crossings
+   * - 18
+     - PD driver polarity. The shared stimulus drives PD through sg13g2_buf_1. One hv
+       inverter in its place inverts PD, so the wake-up testbench finds no settling and
+       the power-down testbench reads the active current.
+     - low
+     - The variant's driver is a buffer of two hv inverters in benches/fixture.spice.
+       pdcur and active check PD's level over their window, and the wake-up post script
+       counts PD's falling edges through VDD/2.
+     - wakeup and pd_current rows. With the driver cut to one inverter in a scratch copy
+       of commit bfb7df6, pdcur at ff_hot stopped with "wake failed before power-down",
+       active at tt with "wake failed", and wakeup at tt with "PD fell through 1.65 V 1
+       times, not twice"
+   * - 19
+     - Output VSD with the hv load. The next-stage diode sits at 0.8 to 1.3 V, above VA,
+       so each output has less VSD than MA, not more. The drift budget read it the
+       wrong way round.
+     - low
+     - Both budget rows corrected.
+     - iout and drift rows; crossings load_08 (diode at 0.76 V) and load_13 (1.29 V)

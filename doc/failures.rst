@@ -182,3 +182,80 @@ one subcircuit (``tb_block``) under a single ``.if`` with the 1.2 V branch first
 1.2 V device draws as before. The same sample run read 0.01291531 again, and a whole
 `signoff run signoff/skybiasgen.toml` gave every figure of values.csv exactly as before the
 change. Covered by every row of signoff/skybiasgen.toml.
+
+3.3 V variant
+-------------
+
+The notes below were met while the variant's blocks were built. The OTA and the start-up
+cell were first designed on their own, each in a plain ngspice testbench around the
+drawn core's schematic and the hv mirror (those decks are not kept), then joined in the
+top. The last note was met in the crossing runs of ``make crossings-hv``.
+
+OTA locked at 150 uA
+~~~~~~~~~~~~~~~~~~~~
+
+At tt, with VG pulled to VDD - 1 V, the loop settled with VB 1.7 V above VA. The
+degenerated loads clipped the tail current, so the pair's sources rose to VDD and both
+inputs conducted. Diode clamps across the four load resistors now take the excess, so
+the input with the higher gate turns off. Covered by the wakeup and startup rows.
+
+OTA mirror pole too low
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first OTA (loads of 16/4 um over 14 segments) gave 47.8 deg of phase margin at tt,
+because the pole at the loads sat near 5 MHz. Loads of 8/2 um and mirror outputs at four
+fifths of the loads put it near 10 MHz (9.5 MHz at ss_cold). Covered by the phase_margin
+row.
+
+Systematic offset of the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot the OTA's systematic offset was 0.31 mV, because the mirror outputs' drains
+(at OUT) sat 1.5 V from the diodes'. Cascodes gated from the pair's sources hold those
+drains near 0.78 V, and the offset is 0.03 to 0.07 mV. Covered by the iout and drift rows.
+
+Pre-pull stopped too late
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 32/1 um detector and a balanced inverter, the pre-pull let go at VDD - 0.75 V at tt
+and at VDD - 0.65 V at ff, where VG rests at VDD - 0.66 V, because the detector charged
+its node slowly. A 32/0.5 um detector and an inverter with a low threshold stop it at
+VDD - 0.67 V and VDD - 0.56 V. Covered by the wakeup rows.
+
+Detector node floating at zero current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VG at VDD the detector node drifted to 1.36 V, and the pre-pull's inverter carried a
+crowbar current. A weak pull-up on that node, switched by the inverter's output, holds it.
+Covered by the pd_current and startup rows.
+
+Comparator late on the release ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sense node carried about 25 fF, mostly the gates of the keep and the second stage,
+and the release read 2.7 % of the final current late on the release testbench's 40 us
+ramp against a 400 us one. A second-stage NMOS of 0.3/3 um and a keep of 0.15/8.5 um
+removed the lag. Covered by the release_low and release_high rows.
+
+Release spread wider than the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a small keep, the nominal release ran from 59.9 to 77.0 % of the final current over
+the corners and temperatures, which left no room in the 55 to 85 % window for the OTA and
+MB shifts. A keep diode whose offset grows with temperature narrowed the spread to 15.6
+points, and the tap moved to 26.5 of 32 segments. A copy of 64/4 um for better matching
+widened the spread to 20 points, because its current moved against MA with temperature,
+so the copy stays at 32/2 um. Covered by the release_low and release_high rows.
+
+Block locked at 120 to 160 uA after a VDD ramp at 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the crossing runs ss_hot and ff_hot_low (85 C, 2.97 V) the startup testbench ended at
+160 uA and 143 uA. While VDD ramped, the kick had pulled VG far down. With VG low, the
+second stage's pull-up (gated by VG) outgrew its pull-down and held the kick on against
+the comparator, and MC fed the OTA's pair 60 uA, so the loads lifted the sources above
+VB, both inputs conducted and the OTA no longer drove VG up. Two devices cure it: a
+PMOS on sense in series with the second stage's pull-up, which cuts it off once sense is
+high, and 14 rppd segments between TAIL and the pair's sources, which hold the tail near
+twice its current. The same two runs then read 11.02 uA. Covered by the startup row and
+the crossings of doc/crossings.rst.
