@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Device area of the undrawn blocks
+# Device area of the undrawn blocks of either block
 
 # Read a SPICE size such as 16u or 0.15u in um
 proc um {value} {
@@ -10,8 +10,13 @@ proc um {value} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set suffix [expr {[lindex $argv 0] eq "skybiasgen_hv" ? "_hv" : ""}]
+if {[llength $argv] > 1 || [lindex $argv 0] ni {"" skybiasgen skybiasgen_hv}} {
+    puts stderr "usage: tclsh scripts/device_area.tcl ?skybiasgen|skybiasgen_hv?"
+    exit 2
+}
 set total 0.0
-foreach cell {sbg_ota sbg_mirror sbg_startup sbg_outbank} {
+foreach cell [list sbg_ota$suffix sbg_mirror$suffix sbg_startup$suffix sbg_outbank$suffix] {
     set f [open $root/circuits/$cell.spice]
     set area 0.0
     set devices 0
@@ -25,7 +30,7 @@ foreach cell {sbg_ota sbg_mirror sbg_startup sbg_outbank} {
         incr devices
     }
     close $f
-    puts [format "%-12s %3d devices %8.1f um2" $cell $devices $area]
+    puts [format "%-15s %3d devices %8.1f um2" $cell $devices $area]
     set total [expr {$total + $area}]
 }
-puts [format "%-12s             %8.1f um2, W x L of every device summed, before spacing and routing" total $total]
+puts [format "%-15s             %8.1f um2, W x L of every device summed, before spacing and routing" total $total]

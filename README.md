@@ -24,14 +24,33 @@ then lets go.
                          QA+RbA  Ra+QB+RbB             OUT ──► VG
 ```
 
+skybiasgen_hv is the same reference for a 3.3 V I/O domain (2.97 to 3.63 V). It keeps the
+drawn core and builds the other four blocks in the kit's thick-oxide devices. Its OTA has
+a PMOS input pair, because VA and VB sit at one VBE, and its start-up cell takes its
+bias from VG and pre-pulls VG to just above the units' threshold before the bounded kick.
+
+```
+  PD ──► sbg_startup_hv ───────────┐ VG (pre-pull, kick, power-down pull-up)
+         PD buffer, kick, sense    │
+           ▲ VA                    ▼
+           │                 sbg_mirror_hv ────────► sbg_outbank_hv ──► IOUT0..IOUT3
+           │                 MA   MB   MC              4 units of MA
+           │                  │    │    └── TAIL ──► sbg_ota_hv (PMOS pair)
+           │                  ▼    ▼                 INN ◄── VA
+           └──────────── sbg_core VA   VB            INP ◄── VB
+                                                     OUT ──► VG
+```
+
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground |
-| PD | input | power-down, active high, from logic on its own supply (1.08 to 1.32 V) |
-| IOUT0 to IOUT3 | output | 10 uA each, sourced into a diode-connected NMOS |
+Both blocks have the same ports.
+
+| Port | Direction | skybiasgen | skybiasgen_hv |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | 2.97 to 3.63 V |
+| VSS | supply | ground | ground |
+| PD | input | power-down, active high, from logic on its own supply (1.08 to 1.32 V) | power-down, active high, from logic of the same 3.3 V domain |
+| IOUT0 to IOUT3 | output | 10 uA each, sourced into a diode-connected NMOS (0.35 to 0.75 V) | 10 uA each, sourced into a diode-connected thick-oxide NMOS (0.8 to 1.3 V) |
 
 ## Blocks
 
@@ -45,9 +64,20 @@ then lets go.
 | skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
 | skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them, with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
-The block has no logic. PD is a level that a transistor-level buffer in sbg_startup
-receives, and the kick is analog, so there is no logic testbench, reset test in Icarus,
-OpenROAD flow or logic fault.
+The 3.3 V variant shares sbg_core and has blocks of its own.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of 160 um2 a device behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, PMOS output mirror, clamps for overload |
+| sbg_mirror_hv | VG VA VB TAIL VDD | MA and MB (64/2 um in eight fingers), MC of half a unit into TAIL, 1 pF cap_cmim from VG to VDD |
+| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick of 8 to 13 uA |
+| sbg_outbank_hv | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four thick-oxide units equal to MA, dummies at both ends |
+| skybiasgen_hv | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_hv_open with its loop closed |
+| skybiasgen_hv_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and their estimated wire loads, with the loop open between OUT and VG |
+
+Neither block has logic. PD is a level that a transistor-level buffer in the start-up
+cell receives, and the kick is analog, so there is no logic testbench, reset test in
+Icarus, OpenROAD flow or logic fault.
 
 While PD is high, VG is held at VDD and IBN at VSS, so no branch conducts, and the sense
 is reset to "npn off". When PD falls, the kick pulls VG down until the npn carry 20 % of
@@ -60,7 +90,7 @@ starts on a VDD ramp.
 
 sbg_core is drawn by scripts/draw_core.py with the kit's PCells and measures 79.06 by
 110.76 um (8756.7 um2, the figure sbg_core.area_um2 of `signoff run signoff/sbg_core.toml`).
-The other four blocks are not drawn yet.
+The other four blocks of either block are not drawn yet.
 
 ![sbg_core](doc/sbg_core.png)
 
@@ -89,16 +119,23 @@ columns of the array. The schematic's estimates were 20, 20 and 10 fF.
 
 ## Results
 
-The rows of signoff/skybiasgen.toml simulate the extracted core with the other four
-blocks as schematics (transistors with estimated wire loads). core_current is the drawn
-core alone in signoff/sbg_core.toml. Every figure comes from the runs `signoff run
-signoff/skybiasgen.toml` and `signoff run signoff/sbg_core.toml` that `.ci/run` made on a
-clean clone of commit fe5c0ff. Both ended in SIGNOFF PASS. doc/datasheet.md holds the
-same figures with the crossings, the noise and the model's coefficients.
+The rows of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml simulate the extracted
+core with the other four blocks of each block as schematics (transistors with estimated
+wire loads). core_current is the drawn core alone in signoff/sbg_core.toml. Every figure
+comes from the runs `signoff run` of the three configurations that `.ci/run` made on a
+clean clone of commit 4a70ee6, which all ended in SIGNOFF PASS. Every figure of the
+1.2 V block's values.csv in that run equals, to its last digit, that of a `signoff run
+signoff/skybiasgen.toml` on commit fa293ff (the circuits and testbenches of fe5c0ff),
+made before the testbenches were shared with the variant.
+doc/datasheet.md holds the same figures with the crossings, the noise and the model's
+coefficients.
 
-signoff's own table and values.csv label the rows of the first run "schematic", and its
-notes name the four other blocks as simulated from their SPICE netlists. The netlists of all
-54 runs of that configuration (decks and the model testbench) hold the extracted sbg_core.
+signoff's own table and values.csv label the rows of both block configurations
+"schematic", and its notes name the four other blocks as simulated from their SPICE
+netlists. The netlists of every run of those configurations (decks and the model
+testbench) hold the extracted sbg_core.
+
+### 1.2 V block
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 1.08 V, 0 C),
 ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
@@ -123,8 +160,44 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA | extracted |
 | Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0001 | 0.0002 | extracted |
 
-Against the schematic core with its estimated loads, the extraction moved the phase
-margin down by 0.1 to 1.4 deg and the ff_hot wake-up from 0.37 to 0.38 us, and left the
+### 3.3 V variant
+
+Corners: tt (3.3 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 2.97 V, 0 C),
+ff_hot (ff MOS, best-case passives and npn, 3.63 V, 85 C), with PD from logic of the
+same supply.
+
+| Row | Limit | tt | ss_cold | ff_hot | Core |
+|---|---|---|---|---|---|
+| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 9.99 uA | 9.13 uA | 11.02 uA | extracted |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.64 us | 0.72 us | 0.51 us | extracted |
+| Drift over 0 to 85 C (drift) | 2.5 % (1 % stretch at tt) | 0.26 % | 0.17 % | 0.32 % | extracted |
+| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0093 % | 0.0072 % | 0.0103 % | extracted |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0136 | | | extracted |
+| Phase margin (phase_margin) | 50 deg | 61.7 deg | 59.3 deg | 65.8 deg | extracted |
+| Power-down current (pd_current) | 100 nA at ff_hot | | | 7.4 nA | extracted |
+| Active current less outputs (active_current) | 50 uA at tt | 38.6 uA | | | extracted |
+| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 9.99 uA | 9.13 uA | 11.02 uA | extracted |
+| Start-up on a ramp to 2.97 V at ff_hot, PD low (startup_hot_low, own row) | 8.5 to 11.5 uA | | | 11.02 uA | extracted |
+| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.3 % | 56.5 % | 56.3 % | extracted |
+| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 84.3 % | 84.4 % | 84.2 % | extracted |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 1.00 us | | extracted |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0002 % | 0.0001 % | 0.0008 % | extracted |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.26 % | 0.17 % | 0.32 % | extracted |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 9.99 uA | 9.13 uA | 11.02 uA | extracted |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0001 | 0.0007 | extracted |
+
+The variant drifts less than the 1.2 V block on the same core (the model's fitted a1 is
+-1.3e-5/K at tt, against -9.6e-5/K), and its line figure is smaller by a factor of 45.
+Neither difference was analysed further. Its release window reaches 84.4 %, within
+0.6 point of its limit. The planted fault hv_ota_inputs_swapped (the
+OTA's inputs swapped in the top) is caught on iout_typ. The row startup_hot_low keeps the
+case in which the crossing runs found the variant locked at 143 uA. It was added after
+commit 4a70ee6, so its figure comes from `signoff sim signoff/skybiasgen_hv.toml startup
+--corner ff_hot --at vdd=2.97` on that commit's circuits, and from the later clean-clone
+run named at the end of this section.
+
+For the 1.2 V block, against the schematic core with its estimated loads, the extraction
+moved the phase margin down by 0.1 to 1.4 deg and the ff_hot wake-up from 0.37 to 0.38 us, and left the
 other rows within their last printed digit. The mismatch figure reads 0.0129 against
 0.0154 for the schematic core with the same 30 seeds (`signoff sim
 signoff/skybiasgen.toml mismatch --schematic --samples 30`). Sample by sample the two
@@ -132,7 +205,8 @@ runs differ by up to 2.3 %, while at nominal they agree to the printed digit, so
 draws other values for the extracted netlist, whose devices come in another order. Both
 figures are samples of the same spread.
 
-The crossings that the locked corners leave out are recorded in doc/crossings.rst.
+The crossings that the locked corners leave out are recorded for both blocks in
+doc/crossings.rst.
 Open items are listed in signoff/pending.
 
 ## Using it
@@ -141,9 +215,15 @@ You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with the PDK's OSDI models
 KLayout with the PDK's PCell library, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS
 is signed off; while rows stand in signoff/pending the run ends in SIGNOFF OPEN.
 
-Run the wake-up testbench at the typical corner:
+Run the wake-up testbench of the 1.2 V block at the typical corner:
 
     make
+
+The same testbench of the 3.3 V variant runs with `signoff sim signoff/skybiasgen_hv.toml
+wakeup --corner tt`. Every testbench serves both blocks. benches/fixture.spice holds the
+block under test with its PD driver and next-stage loads, and each configuration picks
+its block through its own include, benches/select_skybiasgen.spice or
+benches/select_skybiasgen_hv.spice, which sets the parameter block_hv.
 
 Install what CI uses and run the tests (`make test`: rebuild the core netlist and the
 core's GDS, run the tests of the project's own measurements, run `signoff run` on each
@@ -153,9 +233,10 @@ configuration in signoff/, print signoff/pending):
 
 `make gds` draws the core into build/gds/sbg_core.gds, `make figures` renders it to
 doc/sbg_core.png, and `make extract` writes its extracted netlist to
-build/extracted/sbg_core.spice. `make crossings` extracts the core and repeats the
-recorded crossing runs on it, in about 15 minutes. `make plots` draws the datasheet's
-curves into doc/plots from the last `signoff run signoff/skybiasgen.toml`, and installs
+build/extracted/sbg_core.spice. `make crossings` and `make crossings-hv` extract the
+core and repeat the recorded crossing runs of each block on it, in about 15 and 20
+minutes. `make plots` draws the datasheet's curves of both blocks into doc/plots from the
+last `signoff run` of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml, and installs
 gnuplot where it is missing.
 
 ## Model
@@ -167,8 +248,9 @@ the transistors (settled wakes at five temperatures and the wake-up time), compi
 with OpenVAF into its run folder, and compares it with the transistors at six other
 temperatures from 0 to 85 C. Because the fit follows a faulty circuit, the model's own
 drift and current are held to the specification's limits as well, and the planted fault
-wide_output_units (output units 10 % wider) is caught on model_iout_typ. The datasheet
-lists the fitted coefficients.
+wide_output_units (output units 10 % wider) is caught on model_iout_typ. The same module
+and testbench serve the 3.3 V variant at its own corners. The datasheet lists the fitted
+coefficients of both blocks.
 
 ## Measurements and their tests
 
@@ -184,19 +266,20 @@ fail `make test`.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file, hand-written except sbg_core.spice |
+| circuits/ | one subcircuit a file, hand-written except sbg_core.spice; the variant's blocks end in _hv |
 | scripts/sbg_core.units | the core's unit counts, read by both generators below |
 | scripts/gen_core.tcl | writes circuits/sbg_core.spice |
 | scripts/draw_core.py | draws the core into build/gds/sbg_core.gds (KLayout) |
 | scripts/render_core.py | renders the GDS to doc/sbg_core.png (KLayout) |
 | scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list |
-| benches/ | ngspice testbenches, one for each transistor row, and their fixture |
+| benches/ | ngspice testbenches, one for each transistor row, shared by both blocks |
+| benches/fixture.spice, benches/select_*.spice | the block under test with its driver and loads, and the includes by which each configuration picks its block |
 | benches/measure.tcl, benches/post.tcl | the project's measurements, and the post script of the transient testbenches |
 | benches/model.tcl | the model testbench |
 | models/skybiasgen.va | the Verilog-A model |
-| scripts/plot_datasheet.tcl | draws doc/plots from the last sign-off run (gnuplot) |
-| scripts/device_area.tcl | sums the device area of the blocks that are not drawn |
+| scripts/plot_datasheet.tcl | draws doc/plots from the last sign-off run of either block (gnuplot) |
+| scripts/device_area.tcl | sums the device area of the blocks that are not drawn, of either block |
 | tests/measure_test.tcl, tests/cases/ | tests of the measurements and their inputs (some written by tests/cases/generate.tcl) |
-| signoff/ | the locked limits, the two configurations, and the pending list |
+| signoff/ | the locked limits, the three configurations (skybiasgen, skybiasgen_hv, sbg_core), and the pending list; sbg_blocks.limits.toml waits for the drawn blocks |
 | tests/faults/ | planted faults that signoff applies to a copy |
 | doc/ | datasheet, design review, design failures, crossing records, the core's picture and the datasheet's curves (generated) |
