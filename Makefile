@@ -72,44 +72,48 @@ clean:
 # Crossings that the locked corners leave out, run outside CI on the extracted core
 # and recorded in doc/crossings.rst. Every run goes ahead, and a failed one fails the target at the end.
 CROSS := tclsh scripts/crossing.tcl
-crossings: extract
-	rm -rf build/crossings/skybiasgen
-	mkdir -p build/crossings/skybiasgen
-	{ \
-	for bench in wakeup startup; do \
-	  $(CROSS) ff_cold $$bench ff wcs 0 1.32 1.32 || touch build/crossings/skybiasgen/failed; \
-	  $(CROSS) ss_hot $$bench ss bcs 85 1.08 1.08 || touch build/crossings/skybiasgen/failed; \
-	  $(CROSS) ff_hot_low $$bench ff bcs 85 1.08 1.08 || touch build/crossings/skybiasgen/failed; \
-	done; \
-	$(CROSS) ff_cold loop ff wcs 0 1.32 1.32 || touch build/crossings/skybiasgen/failed; \
-	$(CROSS) ss_hot loop ss bcs 85 1.08 1.08 || touch build/crossings/skybiasgen/failed; \
-	$(CROSS) pd_low_ctl pdcur ff bcs 85 1.32 1.08 || touch build/crossings/skybiasgen/failed; \
-	$(CROSS) load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u || touch build/crossings/skybiasgen/failed; \
-	$(CROSS) load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u || touch build/crossings/skybiasgen/failed; \
-	for seed in $$(seq 1 30); do \
-	  $(CROSS) ss_cold_mismatch wakeup ss wcs 0 1.08 1.08 $$seed || touch build/crossings/skybiasgen/failed; \
-	done; \
-	} 2>&1 | tee build/crossings/skybiasgen/summary.txt | grep -v ': running in'
-	@if [ -e build/crossings/skybiasgen/failed ]; then echo "== some crossing runs failed, see build/crossings/skybiasgen/summary.txt"; exit 1; fi
 
-# The same crossings of the 3.3 V block on the extracted core, over its 2.97 to 3.63 V supply
-# with PD from logic of the same domain
-CROSS_HV := tclsh scripts/crossing.tcl -block skybiasgen_hv
-crossings-hv: extract
-	rm -rf build/crossings/skybiasgen_hv
-	mkdir -p build/crossings/skybiasgen_hv
+# Run one crossing of block $(1) with the arguments $(2), and note a failure
+cross = $(CROSS) -block $(1) $(2) || touch build/crossings/$(1)/failed;
+
+# Run the pairings that both blocks take, over the supply $(2) to $(3)
+pairings = for bench in wakeup startup; do \
+	  $(call cross,$(1),ff_cold $$bench ff wcs 0 $(3) $(3)) \
+	  $(call cross,$(1),ss_hot $$bench ss bcs 85 $(2) $(2)) \
+	  $(call cross,$(1),ff_hot_low $$bench ff bcs 85 $(2) $(2)) \
+	done; \
+	$(call cross,$(1),ff_cold loop ff wcs 0 $(3) $(3)) \
+	$(call cross,$(1),ss_hot loop ss bcs 85 $(2) $(2))
+
+# Run 30 mismatch seeds of the wake-up at ss MOS, 0 C and the supply $(2)
+seeds = for seed in $$(seq 1 30); do \
+	  $(call cross,$(1),ss_cold_mismatch wakeup ss wcs 0 $(2) $(2) $$seed) \
+	done;
+
+# Start a block's record, and end it with the verdict
+fresh = rm -rf build/crossings/$(1) && mkdir -p build/crossings/$(1)
+record = 2>&1 | tee build/crossings/$(1)/summary.txt | grep -v ': running in'
+verdict = if [ -e build/crossings/$(1)/failed ]; then echo "== some crossing runs failed, see build/crossings/$(1)/summary.txt"; exit 1; fi
+
+crossings: extract
+	$(call fresh,skybiasgen)
 	{ \
-	for bench in wakeup startup; do \
-	  $(CROSS_HV) ff_cold $$bench ff wcs 0 3.63 3.63 || touch build/crossings/skybiasgen_hv/failed; \
-	  $(CROSS_HV) ss_hot $$bench ss bcs 85 2.97 2.97 || touch build/crossings/skybiasgen_hv/failed; \
-	  $(CROSS_HV) ff_hot_low $$bench ff bcs 85 2.97 2.97 || touch build/crossings/skybiasgen_hv/failed; \
-	done; \
-	$(CROSS_HV) ff_cold loop ff wcs 0 3.63 3.63 || touch build/crossings/skybiasgen_hv/failed; \
-	$(CROSS_HV) ss_hot loop ss bcs 85 2.97 2.97 || touch build/crossings/skybiasgen_hv/failed; \
-	$(CROSS_HV) load_08 wakeup tt typ 27 3.3 3.3 - 8u 1u || touch build/crossings/skybiasgen_hv/failed; \
-	$(CROSS_HV) load_13 wakeup tt typ 27 3.3 3.3 - 1u 2.4u || touch build/crossings/skybiasgen_hv/failed; \
-	for seed in $$(seq 1 30); do \
-	  $(CROSS_HV) ss_cold_mismatch wakeup ss wcs 0 2.97 2.97 $$seed || touch build/crossings/skybiasgen_hv/failed; \
-	done; \
-	} 2>&1 | tee build/crossings/skybiasgen_hv/summary.txt | grep -v ': running in'
-	@if [ -e build/crossings/skybiasgen_hv/failed ]; then echo "== some crossing runs failed, see build/crossings/skybiasgen_hv/summary.txt"; exit 1; fi
+	$(call pairings,skybiasgen,1.08,1.32) \
+	$(call cross,skybiasgen,pd_low_ctl pdcur ff bcs 85 1.32 1.08) \
+	$(call cross,skybiasgen,load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u) \
+	$(call cross,skybiasgen,load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u) \
+	$(call seeds,skybiasgen,1.08) \
+	} $(call record,skybiasgen)
+	@$(call verdict,skybiasgen)
+
+# The same crossings of the 3.3 V block, over its 2.97 to 3.63 V supply with PD from
+# logic of the same domain, and its load diode at 0.76 V and at 1.29 V
+crossings-hv: extract
+	$(call fresh,skybiasgen_hv)
+	{ \
+	$(call pairings,skybiasgen_hv,2.97,3.63) \
+	$(call cross,skybiasgen_hv,load_08 wakeup tt typ 27 3.3 3.3 - 8u 1u) \
+	$(call cross,skybiasgen_hv,load_13 wakeup tt typ 27 3.3 3.3 - 1u 2.4u) \
+	$(call seeds,skybiasgen_hv,2.97) \
+	} $(call record,skybiasgen_hv)
+	@$(call verdict,skybiasgen_hv)

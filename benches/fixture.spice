@@ -16,6 +16,8 @@
 .include ../circuits/sbg_mirror_hv.spice
 .include ../circuits/sbg_startup_hv.spice
 .include ../circuits/sbg_outbank_hv.spice
+
+* the same choice for the control blocks
 .csparam hv_block = {block_hv}
 
 * next-stage inputs, diode-connected, with their route

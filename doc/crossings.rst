@@ -96,6 +96,12 @@ started together and the second extraction had removed the file under the first)
 41 runs ran to their end in 18 min 54 s beside other jobs, and none missed a limit. PD
 comes from logic of the same supply in every run.
 
+That pass drew no mismatch for the thick-oxide devices, because ``scripts/crossing.tcl``
+took the mismatch section for the thin-oxide models alone. Once it took both, the 30
+seeds were run again with the same arguments (three at a time, outside the make target),
+and the table gives their figures. Seeds 1 and 2 of the 1.2 V block, run again the same
+way, gave the recorded figures to every printed digit.
+
 .. list-table::
    :header-rows: 1
 
@@ -147,7 +153,7 @@ comes from logic of the same supply in every run.
      - 0 C
      - 2.97 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.99 to 9.21 uA, wake-up 0.73 us at the most
+     - every output of every seed 8.79 to 9.37 uA, wake-up 0.97 us at the most
 
 The wake-up at ff_cold, 1.22 us, is the slowest on record for the variant. It meets the
 2 us limit but not the 1 us stretch, which the locked corners meet (0.72 us at the most).

@@ -259,3 +259,12 @@ PMOS on sense in series with the second stage's pull-up, which cuts it off once 
 high, and 14 rppd segments between TAIL and the pair's sources, which hold the tail near
 twice its current. The same two runs then read 11.02 uA. Covered by the startup row and
 the crossings of doc/crossings.rst.
+
+Crossing seeds without thick-oxide mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first 30 mismatch seeds of ``make crossings-hv`` spread every output over only 8.99 to
+9.21 uA, because ``scripts/crossing.tcl`` loaded the mismatch section of the thin-oxide
+MOS models alone, as the 1.2 V block needed. It now loads that of both, as signoff does,
+and the seeds spread over 8.79 to 9.37 uA. The 1.2 V block's seeds read as before.
+Covered by the crossing record in doc/crossings.rst.

@@ -90,7 +90,7 @@ if {![regexp -line {vdd_min = ([0-9.]+), vdd_max = ([0-9.]+)} $limits -> vdd_min
 set suffix [expr {$seed ne "" ? "_mismatch" : ""}]
 set header "* crossing $name: $process MOS, $passives passives, $temp C, $vdd V, core=$core_label\n"
 append header ".lib $models/cornerMOSlv.lib mos_$process$suffix\n"
-append header ".lib $models/cornerMOShv.lib mos_$process\n"
+append header ".lib $models/cornerMOShv.lib mos_$process$suffix\n"
 append header ".lib $models/cornerRES.lib res_$passives$suffix\n"
 append header ".lib $models/cornerCAP.lib cap_$passives\n"
 append header ".lib $models/cornerHBT.lib hbt_$passives$suffix\n"

@@ -205,6 +205,11 @@ runs differ by up to 2.3 %, while at nominal they agree to the printed digit, so
 draws other values for the extracted netlist, whose devices come in another order. Both
 figures are samples of the same spread.
 
+A later `.ci/run` on a clean clone of commit 2f7a4cc, which adds the row
+startup_hot_low, ended in SIGNOFF PASS for all three configurations in 16 minutes. It
+gave every figure of both tables again, to the last digit of values.csv, and
+startup_hot_low 11.02 uA.
+
 The crossings that the locked corners leave out are recorded for both blocks in
 doc/crossings.rst.
 Open items are listed in signoff/pending.

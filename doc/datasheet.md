@@ -193,7 +193,7 @@ by two thick-oxide inverters on the same supply through 1 kOhm and 20 fF.
 | Output current, each output | corners and crossings | 9.13 | 9.99 | 11.02 | uA | E, R7, R8 |
 | Spread of the output current over process | corners and crossings, against tt | -8.6 | | +10.3 | % | E, R7, R8 |
 | Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.1 | | % | E, R7 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.99 | | 9.21 | uA | E, R8 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.79 | | 9.37 | uA | E, R8 |
 | Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 9.98 | | 10.00 | uA | E, R8 |
 | Drift, (max - min) / mean over 0 to 85 C | corners | 0.17 | 0.26 | 0.32 | % | E, R7 |
 | Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0072 | 0.0093 | 0.0103 | % | E, R7 |
@@ -279,6 +279,6 @@ own table.
 | R5 | `tclsh scripts/device_area.tcl`, W x L of every device summed |
 | R6 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit fe5c0ff, SIGNOFF PASS, whose model testbench measures its sweeps in benches/measure.tcl; every row other than the model's reads as in R1 |
 | R7 | `signoff run signoff/skybiasgen_hv.toml` from `.ci/run` on a clean clone of commit 4a70ee6, SIGNOFF PASS. In the same run every figure of the 1.2 V block's values.csv equals, to its last digit, that of a `signoff run signoff/skybiasgen.toml` on commit fa293ff (the circuits and testbenches of fe5c0ff), made before the testbenches were shared |
-| R8 | `make -o extract crossings-hv` on the tree of commit 4a70ee6, recorded in doc/crossings.rst |
+| R8 | `make -o extract crossings-hv` on the tree of commit 4a70ee6, and its 30 mismatch seeds again with the thick-oxide mismatch models, recorded in doc/crossings.rst |
 | R9 | `signoff sim signoff/skybiasgen_hv.toml noise --corner C` for each corner, on the circuits and testbenches of commit 4a70ee6 |
 | R10 | `tclsh scripts/device_area.tcl skybiasgen_hv`, W x L of every device summed |
