@@ -7,7 +7,7 @@
 xma VA VG VDD VDD sg13_hv_pmos w=64u l=2u ng=8
 xmb VB VG VDD VDD sg13_hv_pmos w=64u l=2u ng=8
 
-* half unit, 5 uA straight into the OTA's PMOS tail
+* half unit, 5 uA into the OTA's tail
 * VG at VDD in power-down turns the OTA off with the branches.
 xmc TAIL VG VDD VDD sg13_hv_pmos w=32u l=2u ng=4
 

@@ -11,7 +11,7 @@ xm2 d2 INN common VDD sg13_hv_pmos w=80u l=2u ng=8
 * tail bound, 14 segments from TAIL to the pair, 0.5 V at 5 uA
 * With VG far down (a VDD ramp at 85 C) MC fed the pair 60 uA, the loads lifted the sources
 * above VB, both inputs conducted and the loop locked at 120 uA. The resistor holds the
-* tail near twice its current there and leaves MC 0.6 V of VSD at ss_cold.
+* tail under twice its current in a wake (9.5 uA at ss_cold) and leaves MC 0.6 V of VSD.
 xrt1 TAIL rt_2 VSS rppd w=1u l=26.2u
 xrt2 rt_2 rt_3 VSS rppd w=1u l=26.2u
 xrt3 rt_3 rt_4 VSS rppd w=1u l=26.2u
@@ -33,7 +33,7 @@ xm3 d1 d1 s3 VSS sg13_hv_nmos w=8u l=2u ng=5
 xm4 d2 d2 s4 VSS sg13_hv_nmos w=8u l=2u ng=5
 
 * NMOS mirrors
-* four of the load's five fingers: 2 uA a branch, which sets the loop's unity gain near 1.6 to 1.9 MHz
+* four of the load's five fingers: 2 uA a branch, which sets the loop's unity gain near 1.3 to 1.6 MHz
 xm5 c5 d1 s5 VSS sg13_hv_nmos w=6.4u l=2u ng=4
 xm6 c6 d2 s6 VSS sg13_hv_nmos w=6.4u l=2u ng=4
 

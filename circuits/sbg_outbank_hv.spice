@@ -8,7 +8,7 @@ xmo1 IOUT1 VG VDD VDD sg13_hv_pmos w=64u l=2u ng=8
 xmo2 IOUT2 VG VDD VDD sg13_hv_pmos w=64u l=2u ng=8
 xmo3 IOUT3 VG VDD VDD sg13_hv_pmos w=64u l=2u ng=8
 
-* end dummies, off
+* end dummies, off, one finger of a unit each
 xmdl VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 xmdr VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 
