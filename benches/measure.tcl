@@ -124,6 +124,14 @@ proc measure::peak {times values from to} {
     return $largest
 }
 
+# Largest sample from FROM to TO over FINAL
+proc measure::peak_ratio {times values from to final} {
+    if {![string is double -strict $final] || $final <= 0} {
+        error "measure::peak_ratio: the final value $final is not positive"
+    }
+    return [expr {[peak $times $values $from $to] / $final}]
+}
+
 # Largest less smallest sample from FROM to TO
 proc measure::peak_to_peak {times values from to} {
     check_pair measure::peak_to_peak $times $values

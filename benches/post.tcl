@@ -72,6 +72,9 @@ proc wakeup {} {
         figure iout_ua [microamps $final]
         figure t_settle_us [expr {[measure::worst_time [list $first_settle $second_settle]] * 1e6}]
         figure iout_peak_ua [microamps [expr {max($first_peak, $second_peak)}]]
+        set first_ratio [measure::peak_ratio $times $current $first_edge $first_end $first_final]
+        set second_ratio [measure::peak_ratio $times $current $second_edge $reached $final]
+        figure iout_peak_ratio [expr {max($first_ratio, $second_ratio)}]
     }
 }
 

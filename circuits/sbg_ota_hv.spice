@@ -5,7 +5,9 @@
 * input pair
 * 160 um2 each holds its share of the offset to 0.50 mV sigma; W/L 40 gives gm/Id near 19 at 2.5 uA,
 * and 80 um of width keeps the drain load on d1 and d2 near 26 fF. Bulk on VDD lifts the sources for headroom.
-xm1 d1 INP common VDD sg13_hv_pmos w=80u l=2u ng=8
+* xm1 is 1.5 % wider on purpose, for a PTAT offset of about 0.5 mV that centres the
+* drift's bow over 0 to 85 C at the fast corner
+xm1 d1 INP common VDD sg13_hv_pmos w=81.2u l=2u ng=8
 xm2 d2 INN common VDD sg13_hv_pmos w=80u l=2u ng=8
 
 * tail bound, 14 segments from TAIL to the pair, 0.5 V at 5 uA

@@ -22,18 +22,19 @@ xpdi IBN pdi VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * 64 um2, twice MA's area, keeps the copy within 1.4 mV of MA at three sigma
 xms srep VG VDD VDD sg13_lv_pmos w=16u l=4u ng=1
 
-* replica, 32 core segments; the tap at 25.5/32 is 0.80 I Rb
-* The kick lets go when the npn carry 20 % of the branch current, 60 % (85 C) to 77 % (0 C) of the final value.
-* One segment is split in halves to put the tap there, which centres the release window with mismatch.
+* replica, 32 core segments; the tap at 24.5/32 is 0.77 I Rb
+* The kick lets go at 60 % (85 C) to 77 % (0 C) of the final branch current. The OTA's built-in
+* offset raised that current by 5 %, so the tap moved down from 25.5 to keep the window centred.
+* One segment is split in halves to put the tap there.
 xrr1 srep rr_2 VSS rppd w=1u l=26.2u
 xrr2 rr_2 rr_3 VSS rppd w=1u l=26.2u
 xrr3 rr_3 rr_4 VSS rppd w=1u l=26.2u
 xrr4 rr_4 rr_5 VSS rppd w=1u l=26.2u
 xrr5 rr_5 rr_6 VSS rppd w=1u l=26.2u
 xrr6 rr_6 rr_7 VSS rppd w=1u l=26.2u
-xrr7a rr_7 tap VSS rppd w=1u l=13.1u
-xrr7b tap rr_8 VSS rppd w=1u l=13.1u
-xrr8 rr_8 rr_9 VSS rppd w=1u l=26.2u
+xrr7 rr_7 rr_8 VSS rppd w=1u l=26.2u
+xrr8a rr_8 tap VSS rppd w=1u l=13.1u
+xrr8b tap rr_9 VSS rppd w=1u l=13.1u
 xrr9 rr_9 rr_10 VSS rppd w=1u l=26.2u
 xrr10 rr_10 rr_11 VSS rppd w=1u l=26.2u
 xrr11 rr_11 rr_12 VSS rppd w=1u l=26.2u
@@ -95,9 +96,11 @@ xgn kick_g IBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * hold the kick off in power-down, so nothing leaks through its gate driver
 xgr kick_g pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* kick of 7 to 14 uA from VG over the corners, bounded by 8 segments
-* A stronger kick overshoots past the sense delay and the loop rings back into the dead zone.
-* both switches are small against the eight segments, which set the current
+* kick from VG, 8 short and 18 long segments to VSS, 80 unit lengths in all
+* A strong kick drives the branch current past its final value before VA and the tap, which
+* lag it by about 50 ns, let the comparator trip, so the outputs peaked at 2.6 times their
+* final current. 80 units hold the last part of the fall to about 1.5 uA.
+* both switches are small against the segments, which set the current
 xkick VG kick_g kick_s VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xken kick_s pdb kick_r VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xrk1 kick_r rk_2 VSS rppd w=1u l=26.2u
@@ -107,13 +110,49 @@ xrk4 rk_4 rk_5 VSS rppd w=1u l=26.2u
 xrk5 rk_5 rk_6 VSS rppd w=1u l=26.2u
 xrk6 rk_6 rk_7 VSS rppd w=1u l=26.2u
 xrk7 rk_7 rk_8 VSS rppd w=1u l=26.2u
-xrk8 rk_8 VSS VSS rppd w=1u l=26.2u
+xrk8 rk_8 pre_tap VSS rppd w=1u l=26.2u
+xrk9 pre_tap rk_10 VSS rppd w=1u l=104.8u
+xrk10 rk_10 rk_11 VSS rppd w=1u l=104.8u
+xrk11 rk_11 rk_12 VSS rppd w=1u l=104.8u
+xrk12 rk_12 rk_13 VSS rppd w=1u l=104.8u
+xrk13 rk_13 rk_14 VSS rppd w=1u l=104.8u
+xrk14 rk_14 rk_15 VSS rppd w=1u l=104.8u
+xrk15 rk_15 rk_16 VSS rppd w=1u l=104.8u
+xrk16 rk_16 rk_17 VSS rppd w=1u l=104.8u
+xrk17 rk_17 rk_18 VSS rppd w=1u l=104.8u
+xrk18 rk_18 rk_19 VSS rppd w=1u l=104.8u
+xrk19 rk_19 rk_20 VSS rppd w=1u l=104.8u
+xrk20 rk_20 rk_21 VSS rppd w=1u l=104.8u
+xrk21 rk_21 rk_22 VSS rppd w=1u l=104.8u
+xrk22 rk_22 rk_23 VSS rppd w=1u l=104.8u
+xrk23 rk_23 rk_24 VSS rppd w=1u l=104.8u
+xrk24 rk_24 rk_25 VSS rppd w=1u l=104.8u
+xrk25 rk_25 rk_26 VSS rppd w=1u l=104.8u
+xrk26 rk_26 VSS VSS rppd w=1u l=104.8u
+
+* pre-pull
+* At each wake xpre shorts the 18 long segments, for 7 to 14 uA, until the units are about
+* to conduct. The detector trips when it carries the pull-down's 0.3 uA, about 0.15 V of VSG
+* below the units' rest value, and needs no latch, because VG stays below its threshold once
+* the block is awake.
+xvd det VG VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+* pull-down of four long devices, gated by pdk as the keep is
+xvp1 det pdk dp_2 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xvp2 dp_2 pdk dp_3 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xvp3 dp_3 pdk dp_4 VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xvp4 dp_4 pdk VSS VSS sg13_lv_nmos w=0.15u l=15u ng=1
+xvr det pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xvip pre_g det VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xvin pre_g det VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpre pre_tap pre_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * estimated wire loads, ideal
 cwpdb pdb VSS 3f
 cwpdi pdi VSS 3f
 cwsense sense VSS 3f
 cwkick kick_g VSS 3f
+cwdet det VSS 3f
+cwpre pre_g VSS 3f
 cwtap tap VSS 5f
 cwsrep srep VSS 5f
 .ends

@@ -268,3 +268,77 @@ The first 30 mismatch seeds of ``make crossings-hv`` spread every output over on
 MOS models alone, as the 1.2 V block needed. It now loads that of both, as signoff does,
 and the seeds spread over 8.79 to 9.37 uA. The 1.2 V block's seeds read as before.
 Covered by the crossing record in doc/crossings.rst.
+
+Flat drift and the wake-up peak
+-------------------------------
+
+The notes below come from scratch decks that rewrote the signoff decks of the drift and
+wakeup testbenches of commit 2112b40 (extracted core, the other blocks as schematics) at
+tt, ss_cold and ff_hot, with one block's subcircuit replaced in each run. Those decks are
+not kept. The rows drift_flat, wakeup_peak and wakeup_peak_low now cover both blocks.
+
+Shared core retuned to Rb/Ra of 8.5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1.2 V block drifted 0.86, 0.95 and 0.72 % while its MA current drifted only 0.23,
+0.17 and 0.19 %, and the variant's outputs drifted 0.26, 0.17 and 0.32 % with the same
+core. The tilt of the 1.2 V block is therefore the output units' loss against MA, whose
+VSD grows by 120 mV as VA falls from 0 to 85 C (0.65 % of current at the thin-oxide
+PMOS's output conductance). A core of 34 segments for each Rb and 4 for Ra, of half
+length, flattened the 1.2 V block to 0.08, 0.18 and 0.10 %, but tilted the variant to
+0.55 and 0.66 % and left it at 8.5 uA after the wake at ff_hot and 0 C. The core stays
+at 16 and 2 segments, and each block trims its own tilt in its OTA.
+
+Longer mirror units
+~~~~~~~~~~~~~~~~~~~
+
+Mirror and output units of 24/3 and 32/4 um (W/L 8 kept) cut the 1.2 V block's drift
+only to 0.73 and 0.68 % at tt, because the output conductance of these halo devices falls
+slowly with length, while the gate load on VG grows with its square. Units composed of a
+16/2 um device in series with a wide one (a self-cascode) gave 0.71 % and no longer woke
+at tt. Neither is kept.
+
+OTA trim of the 1.2 V block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A narrower xm1 (9.5 to 9.75 um) tilted the current up, but the pair runs in moderate
+inversion, so its offset is mostly flat with temperature and raised the current by 2.7 to
+4.6 %, to 11.69 uA at ff_hot against the 11.5 uA limit. The kept cut has xm2 6 % wider and
+output units of 15.1/16 of MA, which takes back the 5 %: 0.08, 0.23 and 0.10 % at 10.11,
+9.25 and 11.19 uA. The variant's xm1 is 1.5 % wider (a PTAT offset of about 0.5 mV in its
+weak-inversion pair), which centres its bow: 0.16, 0.12 and 0.20 %. A wider xm2 in the
+variant (the other sign, 9 fingers against 8, with the 8.5 core above) tilted it down but
+left the wake at 0 C unsettled at tt and ff_hot.
+
+Weaker kick alone
+~~~~~~~~~~~~~~~~~
+
+The outputs peaked 100 to 250 ns after the wake at 2.56 to 2.65 times their final current
+in the 1.2 V block and 2.71 to 3.25 in the variant. The kick drives VG at 3 to 5 mV/ns,
+VA and the tap lag the branch current by about 50 ns through the core's and the
+replica's capacitance, and the comparator lets go only once VA clamps at VBE. A kick of
+16, 24, 32 and 48 segments in the 1.2 V block gave peaks of 2.01, 1.76, 1.63 and 1.48 at
+worst, but the wake at ss_cold grew to 0.63, 0.72, 0.81 and 0.99 us. The variant's kick of
+72 and 108 units gave 2.28 and 1.88 at worst, with wakes of 0.67 and 0.80 us.
+
+Pre-pull in the 1.2 V block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pre-pull over the top 8 segments, stopped by a VG detector against a 0.3 uA pull-down,
+lets the weak kick start near the units' threshold. With 48, 64 and 80 kick units and a
+detector of 2/0.5 um the worst peaks were 1.54, 1.46 and 1.42; a detector of 4/0.5 um,
+which stops the pre-pull earlier, gave 1.42 (64 units) and 1.36 (80 units, 1.29 at tt,
+1.14 at ff_hot) with wakes of 0.50 to 0.57 us. The last is kept. The stretch of 1.2 is
+not met at tt and ss_cold.
+
+Variant's pre-pull stop and OTA tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The variant already has a pre-pull, which stops with the branch current near 45 % of its
+final value. A detector twice and four times as wide stopped it earlier but moved the
+worst peak only from 1.88 to 1.86 and 1.84 (108 units), and to 1.63 with 144 units at
+wakes of 1.20 to 1.32 us. After the kick lets go, VB stands up to 0.22 V above VA and the
+OTA still drives VG down for 15 ns. A tighter OTA tail bound of 20 and 28 segments, which
+limits that drive, gave 1.92 to 2.23 with 72 kick units, no better than the kick alone.
+The kept variant has 108 units (1.82 to 1.88). Its wakeup_peak row stays open in
+signoff/pending with these three attempts recorded as out of reach.

@@ -255,6 +255,19 @@ case peak_window "the fall peaks at 1 + 1.6 exp(-5) times the final value from 1
     lassign [table settle_fall.txt 2] times values
     near [measure::peak $times $values 1e-6 2e-6] [expr {$final * (1.0 + 1.6 * exp(-5.0))}] 1e-15
 }
+case peak_ratio_fall "the fall peaks at 2.6 times its final value" {
+    lassign [table settle_fall.txt 2] times values
+    near [measure::peak_ratio $times $values 0 2e-6 $final] 2.6 1e-12
+}
+case peak_ratio_wake "the second wake of the slower second output peaks at 1 - exp(-18.6) of its final value" {
+    lassign [table two_wakes.txt 4] times pd first second
+    set ratio [measure::peak_ratio $times $second 2.5e-6 4e-6 $final]
+    near $ratio [expr {1.0 - exp(-(4e-6 - 2.5125e-6) / 80e-9)}] 1e-9
+}
+case peak_ratio_zero_final "a final value of zero raises an error" {
+    lassign [table settle_fall.txt 2] times values
+    raises {measure::peak_ratio $times $values 0 2e-6 0} "*not positive*"
+}
 case peak_to_peak "samples 0 2 2 6 span 2 over 0 to 3 and 6 over 0 to 4" {
     lassign [table average.txt 2] times values
     near_all [list [measure::peak_to_peak $times $values 0 3] [measure::peak_to_peak $times $values 0 4]] {2 6} 1e-12
