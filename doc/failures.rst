@@ -331,6 +331,15 @@ which stops the pre-pull earlier, gave 1.42 (64 units) and 1.36 (80 units, 1.29 
 1.14 at ff_hot) with wakes of 0.50 to 0.57 us. The last is kept. The stretch of 1.2 is
 not met at tt and ss_cold.
 
+Release window after the OTA trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole run with the 1.2 V block's OTA trim failed release_low at 53.2 % (ss_cold),
+with release_high at 79.1 %: the branch current had risen by 5 % and the trip current had
+not. A tap at 24 of 32 replica segments gave 57.6 to 86.8 %, and at 24.5 it gives 56.1 to
+83.7 % (``signoff sim signoff/skybiasgen.toml release`` on the schematic core), so the
+tap sits at 24.5. Covered by the release_low and release_high rows.
+
 Variant's pre-pull stop and OTA tail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
