@@ -99,7 +99,7 @@ xgr kick_g pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * kick from VG, 8 short and 18 long segments to VSS, 80 unit lengths in all
 * A strong kick drives the branch current past its final value before VA and the tap, which
 * lag it by about 50 ns, let the comparator trip, so the outputs peaked at 2.6 times their
-* final current. 80 units hold the last part of the fall to about 1.5 uA.
+* final current. 80 units hold the last part of the fall to a tenth of the pre-pull's current.
 * both switches are small against the segments, which set the current
 xkick VG kick_g kick_s VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xken kick_s pdb kick_r VSS sg13_lv_nmos w=1u l=0.5u ng=1
@@ -132,9 +132,9 @@ xrk26 rk_26 VSS VSS rppd w=1u l=104.8u
 
 * pre-pull
 * At each wake xpre shorts the 18 long segments, for 7 to 14 uA, until the units are about
-* to conduct. The detector trips when it carries the pull-down's 0.3 uA, about 0.15 V of VSG
-* below the units' rest value, and needs no latch, because VG stays below its threshold once
-* the block is awake.
+* to conduct. The detector trips when it carries the pull-down's 0.2 to 0.5 uA, 0.15 to 0.22 V
+* of VSG below the units' rest value, and needs no latch, because VG stays below its threshold
+* once the block is awake.
 xvd det VG VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 * pull-down of four long devices, gated by pdk as the keep is
 xvp1 det pdk dp_2 VSS sg13_lv_nmos w=0.15u l=15u ng=1

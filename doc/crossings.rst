@@ -12,10 +12,13 @@ sections. ``build/crossings/BLOCK/summary.txt`` keeps the printed figures.
 1.2 V block
 -----------
 
-The runs were first made by ``make crossings`` on the tree of commit 2b3ef62, where all
-41 ran to their end in 13 min 19 s and none missed a limit. They were repeated on the
-tree of commit 4a70ee6, with the testbenches shared with the variant, in 15 min 12 s
-beside other jobs, and every figure in the table came out the same.
+The runs were first made by ``make crossings`` on the tree of commit 2b3ef62 and repeated
+on that of commit 4a70ee6 with the same figures. The table gives the runs on the tree of
+commit 05678fa, after the drift trim and the pre-pull, where all 41 ran to their end in
+12 min 29 s beside other jobs. The wake-up figures now include the peak output current
+over its final value. The only figure outside a limit of the specification or of an own
+row is the peak of 1.55 at ff_cold, which the wakeup_peak row (1.5) holds at the locked
+corners alone.
 
 .. list-table::
    :header-rows: 1
@@ -33,55 +36,56 @@ beside other jobs, and every figure in the table came out the same.
      - 0 C
      - 1.32 V
      - wakeup, startup, loop
-     - 9.26 uA, wake-up 0.36 us; start-up 9.26 uA; phase margin 62.4 deg at 2.14 MHz
+     - 9.23 uA, wake-up 0.48 us, peak 1.55; start-up 9.23 uA; phase margin 62.4 deg at 2.26 MHz
    * - ss_hot
      - ss
      - best case
      - 85 C
      - 1.08 V
      - wakeup, startup, loop
-     - 11.06 uA, wake-up 0.38 us; start-up 11.06 uA; phase margin 72.1 deg at 1.30 MHz
+     - 11.16 uA, wake-up 0.68 us, peak 1.03; start-up 11.16 uA; phase margin 71.1 deg at 1.44 MHz
    * - ff_hot_low
      - ff
      - best case
      - 85 C
      - 1.08 V
      - wakeup, startup
-     - 11.14 uA, wake-up 0.40 us; start-up 11.14 uA
+     - 11.22 uA, wake-up 0.60 us, peak 1.04; start-up 11.22 uA
    * - pd_low_ctl
      - ff
      - best case
      - 85 C
      - 1.32 V (1.08 V)
      - pdcur
-     - 74.6 nA against 100 nA
+     - 77.0 nA against 100 nA
    * - load_035
      - tt
      - typical
      - 27 C
      - 1.2 V
      - wakeup, load diode 4/1 um (0.35 V at 10 uA)
-     - 10.12 uA, wake-up 0.41 us
+     - 10.13 uA, wake-up 0.48 us, peak 1.27
    * - load_075
      - tt
      - typical
      - 27 C
      - 1.2 V
      - wakeup, load diode 0.8/4 um (0.76 V at 10 uA)
-     - 9.94 uA, wake-up 0.41 us
+     - 9.95 uA, wake-up 0.49 us, peak 1.25
    * - ss_cold_mismatch
      - ss, mismatch models
      - worst case, mismatch models
      - 0 C
      - 1.08 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.98 to 9.49 uA, wake-up 0.54 us at the most
+     - every output of every seed 9.01 to 9.51 uA, wake-up 0.63 us and peak 1.38 at the most
 
-The phase margin at ff_cold is the lowest on record for this block, 62.4 deg against 67.4 deg at the
-worst locked corner, and still 12 deg above the 50 deg limit. With the schematic core,
-which has no wire loads on VA, VB and VC (``tclsh scripts/crossing.tcl -core
-circuits/sbg_core.spice`` at the same two pairings), the loop read 62.9 and 72.5 deg, so
-the extraction costs about 0.5 deg there.
+The phase margin at ff_cold is the lowest on record for this block, 62.4 deg against 66.5 deg at the
+worst locked corner, and still 12 deg above the 50 deg limit. On the circuits before the
+trim, with the schematic core, which has no wire loads on VA, VB and VC (``tclsh
+scripts/crossing.tcl -core circuits/sbg_core.spice`` at the same two pairings), the loop
+read 62.9 and 72.5 deg against 62.4 and 72.1 deg on the extracted core, so the extraction
+cost about 0.5 deg there. That comparison was not repeated.
 
 The release point of the kick over 0 and 85 C, with three-sigma shifts of the sense
 copy, comparator, OTA and MB, is a row of its own (release_low and release_high) and
@@ -90,17 +94,14 @@ runs at the three locked corners in CI.
 3.3 V variant
 -------------
 
-``make crossings-hv`` ran on the tree of commit 4a70ee6, with the extraction that ``make
-crossings`` had just written (``make -o extract crossings-hv``, because the two targets
-started together and the second extraction had removed the file under the first). All
-41 runs ran to their end in 18 min 54 s beside other jobs, and none missed a limit. PD
-comes from logic of the same supply in every run.
-
-That pass drew no mismatch for the thick-oxide devices, because ``scripts/crossing.tcl``
-took the mismatch section for the thin-oxide models alone. Once it took both, the 30
-seeds were run again with the same arguments (three at a time, outside the make target),
-and the table gives their figures. Seeds 1 and 2 of the 1.2 V block, run again the same
-way, gave the recorded figures to every printed digit.
+``make crossings-hv`` first ran on the tree of commit 4a70ee6. The table gives the runs on
+the tree of commit 05678fa, after the drift trim and the weaker kick, made with ``make -o
+extract crossings-hv`` beside ``make crossings``, which had just written the extraction.
+All 41 runs ran to their end in 14 min 46 s, and none missed a limit of the
+specification. The peak over the final current is above the 1.5 of the variant's
+wakeup_peak row, which stands pending, in every wake-up run. PD comes from logic of the
+same supply in every run, and the mismatch seeds draw the thick-oxide mismatch models
+too.
 
 .. list-table::
    :header-rows: 1
@@ -118,47 +119,46 @@ way, gave the recorded figures to every printed digit.
      - 0 C
      - 3.63 V
      - wakeup, startup, loop
-     - 9.13 uA, wake-up 1.22 us; start-up 9.13 uA; phase margin 58.6 deg at 1.58 MHz
+     - 9.19 uA, wake-up 0.76 us, peak 2.10; start-up 9.19 uA; phase margin 59.7 deg at 1.63 MHz
    * - ss_hot
      - ss
      - best case
      - 85 C
      - 2.97 V
      - wakeup, startup, loop
-     - 11.02 uA, wake-up 0.53 us; start-up 11.02 uA; phase margin 67.1 deg at 1.24 MHz
+     - 11.11 uA, wake-up 0.78 us, peak 1.67; start-up 11.11 uA; phase margin 69.4 deg at 1.24 MHz
    * - ff_hot_low
      - ff
      - best case
      - 85 C
      - 2.97 V
      - wakeup, startup
-     - 11.02 uA, wake-up 0.52 us; start-up 11.02 uA
+     - 11.12 uA, wake-up 0.76 us, peak 1.68; start-up 11.12 uA
    * - load_08
      - tt
      - typical
      - 27 C
      - 3.3 V
      - wakeup, load diode 8/1 um (0.76 V at 10 uA)
-     - 10.00 uA, wake-up 0.65 us
+     - 10.07 uA, wake-up 0.74 us, peak 1.86
    * - load_13
      - tt
      - typical
      - 27 C
      - 3.3 V
      - wakeup, load diode 1/2.4 um (1.29 V at 10 uA)
-     - 9.98 uA, wake-up 0.62 us
+     - 10.05 uA, wake-up 0.75 us, peak 1.83
    * - ss_cold_mismatch
      - ss, mismatch models
      - worst case, mismatch models
      - 0 C
      - 2.97 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.79 to 9.37 uA, wake-up 0.97 us at the most
+     - every output of every seed 8.88 to 9.49 uA, wake-up 0.79 us and peak 1.86 at the most
 
-The wake-up at ff_cold, 1.22 us, is the slowest on record for the variant. It meets the
-2 us limit but not the 1 us stretch, which the locked corners meet (0.72 us at the most).
-The phase margin there, 58.6 deg, is also its lowest, 0.7 deg under the worst locked
-corner.
+The wake-up at ff_cold is 0.76 us, down from 1.22 us with the kick of 36 units, and
+inside the 1 us stretch. The peak there, 2.10, is the variant's highest. The phase margin
+at ff_cold, 59.7 deg, is its lowest, 4.1 deg under the worst locked corner.
 
 A first pass of the same target, on the blocks before the fix in doc/failures.rst ("Block
 locked at 120 to 160 uA after a VDD ramp at 85 C"), found the startup testbench at

@@ -275,3 +275,54 @@ recorded in ``doc/crossings.rst``.
      - low
      - Both budget rows corrected.
      - iout and drift rows; crossings load_08 (diode at 0.76 V) and load_13 (1.29 V)
+
+Review of the drift trims and the 1.2 V pre-pull
+------------------------------------------------
+
+The drift trims (a 6 % wider xm2 in the 1.2 V OTA with output units at 15.1/16 of MA, a
+1.5 % wider xm1 in the variant's OTA), the 1.2 V start-up cell's pre-pull with a kick of
+80 units, the release tap at 24.5 of 32 segments and the variant's kick of 108 units keep
+the plan's blocks and ports. A reviewer with only the specification, the plan and a
+description of the change worked it on small testbenches of its own built from the
+plan's sizes, after the change had been simulated in the whole block. It found no fault
+that it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case worked
+     - Result
+     - Covered by
+   * - Detector trip against the units, DC sweep of VG at tt, ss and ff, 0 and 85 C,
+       1.08 and 1.32 V
+     - trips at a VSG of 0.22 to 0.41 V, with each unit at 2.5 to 7 % of its final
+       current and 0.15 to 0.22 V below its rest value, so the pre-pull can't re-engage
+       once awake
+     - wakeup, wakeup_peak, startup rows
+   * - Detector in a wake, transient from power-down
+     - the pre-pull lets go with each unit at 5 to 16 % of its final current. The
+       reviewer's testbench had no power-down reset on the detector node, which the cell
+       has, so its pre-pull started later than the cell's
+     - wakeup, wakeup_peak rows
+   * - Power-down leakage at ff and 85 C
+     - the new devices add a few nA
+     - pd_current row (74.1 nA)
+   * - Built-in offset of the 10/8 and 10.6/8 um pair on its 5 uA tail
+     - 5.0 to 5.3 mV at 0 C, 6.1 to 6.4 mV at 85 C at every corner. Its sign pulls VG
+       down in the dead zone, so it helps the start-up
+     - drift_flat, iout, wakeup_imbalance rows
+   * - Release window and Iout with the tap at 24.5 of 32
+     - 60 to 77 % of the final current before shifts, Iout 9.3 to 11.3 uA
+     - release_low, release_high, iout rows
+   * - Output compliance of the 15.1/2 um units, load at 0.35 and 0.75 V
+     - saturated at ss, 0 C and 1.08 V with the load at 0.75 V
+     - crossings load_035 and load_075 of doc/crossings.rst
+   * - Mismatch with the unequal pair and the narrower units
+     - each device's sigma moves by 3 % or less
+     - mismatch row (0.0144)
+
+The reviewer did not work the whole block's wake (peak, settling, a ring back above the
+detector's trip), the phase margin, the start-up on a VDD ramp or the variant's changes,
+because it had no netlists. The rows named in the results of README.md cover those at the
+locked corners, and doc/crossings.rst at the crossings.

@@ -324,7 +324,8 @@ worst, but the wake at ss_cold grew to 0.63, 0.72, 0.81 and 0.99 us. The variant
 Pre-pull in the 1.2 V block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A pre-pull over the top 8 segments, stopped by a VG detector against a 0.3 uA pull-down,
+A pre-pull over the top 8 segments, stopped by a VG detector against a pull-down of four
+long devices,
 lets the weak kick start near the units' threshold. With 48, 64 and 80 kick units and a
 detector of 2/0.5 um the worst peaks were 1.54, 1.46 and 1.42; a detector of 4/0.5 um,
 which stops the pre-pull earlier, gave 1.42 (64 units) and 1.36 (80 units, 1.29 at tt,

@@ -10,7 +10,8 @@ QB of 64) are each shunted by an rppd resistor Rb, and QB has Ra in series. One
 NMOS-input OTA forces the branch nodes VA and VB equal through a PMOS mirror, so each
 branch carries dVBE/Ra plus VBE/Rb. Zero current is a second stable state, so a start-up
 cell kicks VG down at every wake and on a VDD ramp, senses when the npn conduct, and
-then lets go.
+then lets go. Each block's OTA pair is a little unequal on purpose, which trims the
+outputs' drift to 0.23 % at most.
 
 ```
   PD ──► sbg_startup ──────────────┐ VG (kick, power-down pull-up)
@@ -27,7 +28,8 @@ then lets go.
 skybiasgen_hv is the same reference for a 3.3 V I/O domain (2.97 to 3.63 V). It keeps the
 drawn core and builds the other four blocks in the kit's thick-oxide devices. Its OTA has
 a PMOS input pair, because VA and VB sit at one VBE, and its start-up cell takes its
-bias from VG and pre-pulls VG to just above the units' threshold before the bounded kick.
+bias from VG. The start-up cells of both blocks pre-pull VG to just above the units'
+threshold before a weak kick, which bounds the outputs' overshoot.
 
 ```
   PD ──► sbg_startup_hv ───────────┐ VG (pre-pull, kick, power-down pull-up)
@@ -57,10 +59,10 @@ Both blocks have the same ports.
 | Cell | Ports | Contents |
 |---|---|---|
 | sbg_core | VA VB VSS | QA of 8 and QB of 64 unit npn13G2 with a dummy ring, RbA and RbB of 16 unit rppd segments, Ra of 2; drawn by scripts/draw_core.py, netlist written by scripts/gen_core.tcl, both from the counts in scripts/sbg_core.units |
-| sbg_ota | INP INN OUT IBN VDD VSS | one-stage OTA, NMOS pair of 80 um2 a device, PMOS load, tail mirrored from the IBN diode |
+| sbg_ota | INP INN OUT IBN VDD VSS | one-stage OTA, NMOS pair of 80 and 84.8 um2 (xm2 6 % wider for its drift trim), PMOS load, tail mirrored from the IBN diode |
 | sbg_mirror | VG VA VB IBN VDD | MA and MB (16/2 um), MC of half a unit into IBN, 1 pF cap_cmim from VG to VDD |
-| sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, kick of 7 to 14 uA |
-| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units equal to MA, dummies at both ends |
+| sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, a pre-pull of VG stopped by a VG detector, kick through 80 rppd units |
+| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, dummies at both ends |
 | skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
 | skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them, with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
@@ -68,9 +70,9 @@ The 3.3 V variant shares sbg_core and has blocks of its own.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of 160 um2 a device behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, PMOS output mirror, clamps for overload |
+| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of about 160 um2 a device (xm1 1.5 % wider for its drift trim) behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, PMOS output mirror, clamps for overload |
 | sbg_mirror_hv | VG VA VB TAIL VDD | MA and MB (64/2 um in eight fingers), MC of half a unit into TAIL, 1 pF cap_cmim from VG to VDD |
-| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick of 8 to 13 uA |
+| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick through 108 rppd units |
 | sbg_outbank_hv | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four thick-oxide units equal to MA, dummies at both ends |
 | skybiasgen_hv | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_hv_open with its loop closed |
 | skybiasgen_hv_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and their estimated wire loads, with the loop open between OUT and VG |
@@ -80,7 +82,8 @@ cell receives, and the kick is analog, so there is no logic testbench, reset tes
 Icarus, OpenROAD flow or logic fault.
 
 While PD is high, VG is held at VDD and IBN at VSS, so no branch conducts, and the sense
-is reset to "npn off". When PD falls, the kick pulls VG down until the npn carry 20 % of
+is reset to "npn off". When PD falls, a pre-pull takes VG to just above the units' threshold and a weak kick
+pulls it on until the npn carry 20 % of
 the branch current, which is 60 % (85 C) to 77 % (0 C) of the final current, clear of the
 dead zone in which both npn are off and the OTA sees no error. The OTA then settles VB
 onto VA. The same sense asserts the kick at zero current with PD low, so the block also
@@ -122,13 +125,10 @@ columns of the array. The schematic's estimates were 20, 20 and 10 fF.
 The rows of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml simulate the extracted
 core with the other four blocks of each block as schematics (transistors with estimated
 wire loads). core_current is the drawn core alone in signoff/sbg_core.toml. Every figure
-comes from the runs `signoff run` of the three configurations that `.ci/run` made on a
-clean clone of commit 4a70ee6, which all ended in SIGNOFF PASS. Every figure of the
-1.2 V block's values.csv in that run equals, to its last digit, that of a `signoff run
-signoff/skybiasgen.toml` on commit fa293ff (the circuits and testbenches of fe5c0ff),
-made before the testbenches were shared with the variant.
-doc/datasheet.md holds the same figures with the crossings, the noise and the model's
-coefficients.
+comes from the `.ci/run` on a clean clone of commit 05678fa, in which sbg_core and
+skybiasgen ended in SIGNOFF PASS and skybiasgen_hv in SIGNOFF OPEN with its wakeup_peak
+row pending. doc/datasheet.md holds the same figures with the crossings, the noise and
+the model's coefficients.
 
 signoff's own table and values.csv label the rows of both block configurations
 "schematic", and its notes name the four other blocks as simulated from their SPICE
@@ -143,22 +143,25 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Row | Limit | tt | ss_cold | ff_hot | Core |
 |---|---|---|---|---|---|
 | Core reference current (core_current) | 8.5 to 11.5 uA | 9.995 uA | 9.136 uA | 11.02 uA | extracted, alone |
-| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA | extracted |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.41 us | 0.53 us | 0.38 us | extracted |
-| Drift over 0 to 85 C (drift) | 2.5 % (1 % stretch at tt) | 0.86 % | 0.95 % | 0.72 % | extracted |
-| Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.42 % | 0.50 % | 0.22 % | extracted |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0129 | | | extracted |
-| Phase margin (phase_margin) | 50 deg | 68.8 deg | 67.4 deg | 68.3 deg | extracted |
-| Power-down current (pd_current) | 100 nA at ff_hot | | | 71.6 nA | extracted |
-| Active current less outputs (active_current) | 50 uA at tt | 38.0 uA | | | extracted |
-| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA | extracted |
-| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.2 % | 56.2 % | 56.4 % | extracted |
-| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 82.9 % | 83.2 % | 82.9 % | extracted |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.54 us | | extracted |
-| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0010 % | 0.0006 % | 0.0017 % | extracted |
-| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.86 % | 0.95 % | 0.72 % | extracted |
-| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.10 uA | 9.26 uA | 11.11 uA | extracted |
-| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0001 | 0.0002 | extracted |
+| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.11 uA | 9.26 uA | 11.19 uA | extracted |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.48 us | 0.62 us | 0.52 us | extracted |
+| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.27 | 1.35 | 1.13 | extracted |
+| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.080 % | 0.227 % | 0.068 % | extracted |
+| Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.47 % | 0.56 % | 0.27 % | extracted |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0144 | | | extracted |
+| Phase margin (phase_margin) | 50 deg | 67.1 deg | 66.5 deg | 68.9 deg | extracted |
+| Power-down current (pd_current) | 100 nA at ff_hot | | | 74.1 nA | extracted |
+| Active current less outputs (active_current) | 50 uA at tt | 40.2 uA | | | extracted |
+| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.11 uA | 9.26 uA | 11.19 uA | extracted |
+| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.1 % | 56.1 % | 56.2 % | extracted |
+| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 82.6 % | 83.7 % | 82.5 % | extracted |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.62 us | | extracted |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0007 % | 0.0006 % | 0.0004 % | extracted |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.081 % | 0.227 % | 0.068 % | extracted |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.11 uA | 9.26 uA | 11.19 uA | extracted |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0007 | 0.0000 | 0.0005 | extracted |
+
+The stretch wakeup_peak_low (1.2) is missed at tt and ss_cold.
 
 ### 3.3 V variant
 
@@ -168,47 +171,50 @@ same supply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Core |
 |---|---|---|---|---|---|
-| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 9.99 uA | 9.13 uA | 11.02 uA | extracted |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.64 us | 0.72 us | 0.51 us | extracted |
-| Drift over 0 to 85 C (drift) | 2.5 % (1 % stretch at tt) | 0.26 % | 0.17 % | 0.32 % | extracted |
-| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0093 % | 0.0072 % | 0.0103 % | extracted |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0136 | | | extracted |
-| Phase margin (phase_margin) | 50 deg | 61.7 deg | 59.3 deg | 65.8 deg | extracted |
+| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.74 us | 0.78 us | 0.75 us | extracted |
+| Peak output current in a wake over its final value (wakeup_peak, own row, pending) | 1.5 (1.2 stretch) | 1.85 | 1.82 | 1.88 | extracted |
+| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.158 % | 0.115 % | 0.203 % | extracted |
+| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0066 % | 0.0084 % | 0.0084 % | extracted |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0160 | | | extracted |
+| Phase margin (phase_margin) | 50 deg | 63.8 deg | 66.7 deg | 68.5 deg | extracted |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 7.4 nA | extracted |
-| Active current less outputs (active_current) | 50 uA at tt | 38.6 uA | | | extracted |
-| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 9.99 uA | 9.13 uA | 11.02 uA | extracted |
-| Start-up on a ramp to 2.97 V at ff_hot, PD low (startup_hot_low, own row) | 8.5 to 11.5 uA | | | 11.02 uA | extracted |
-| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.3 % | 56.5 % | 56.3 % | extracted |
-| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 84.3 % | 84.4 % | 84.2 % | extracted |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 1.00 us | | extracted |
+| Active current less outputs (active_current) | 50 uA at tt | 38.8 uA | | | extracted |
+| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
+| Start-up on a ramp to 2.97 V at ff_hot, PD low (startup_hot_low, own row) | 8.5 to 11.5 uA | | | 11.12 uA | extracted |
+| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 55.9 % | 56.0 % | 55.9 % | extracted |
+| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.7 % | 83.8 % | 83.6 % | extracted |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.80 us | | extracted |
 | Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0002 % | 0.0001 % | 0.0008 % | extracted |
-| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.26 % | 0.17 % | 0.32 % | extracted |
-| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 9.99 uA | 9.13 uA | 11.02 uA | extracted |
-| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0001 | 0.0007 | extracted |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.158 % | 0.115 % | 0.204 % | extracted |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0000 | 0.0009 | extracted |
 
-The variant drifts less than the 1.2 V block on the same core (the model's fitted a1 is
--1.3e-5/K at tt, against -9.6e-5/K), and its line figure is smaller by a factor of 45.
-Neither difference was analysed further. Its release window reaches 84.4 %, within
-0.6 point of its limit. The planted fault hv_ota_inputs_swapped (the
-OTA's inputs swapped in the top) is caught on iout_typ. The row startup_hot_low keeps the
-case in which the crossing runs found the variant locked at 143 uA. It was added after
-commit 4a70ee6, so its figure comes from `signoff sim signoff/skybiasgen_hv.toml startup
---corner ff_hot --at vdd=2.97` on that commit's circuits, and from the later clean-clone
-run named at the end of this section.
+The variant's wakeup_peak row stands in signoff/pending: three attempts, recorded in the
+row's out_of_reach and in doc/failures.rst, did not bring the peak under 1.5 with the
+wake inside 1 us. The planted fault hv_ota_inputs_swapped (the OTA's inputs swapped in
+the top) is caught on iout_typ. The row startup_hot_low keeps the case in which the
+crossing runs found the variant locked at 143 uA.
 
-For the 1.2 V block, against the schematic core with its estimated loads, the extraction
-moved the phase margin down by 0.1 to 1.4 deg and the ff_hot wake-up from 0.37 to 0.38 us, and left the
-other rows within their last printed digit. The mismatch figure reads 0.0129 against
-0.0154 for the schematic core with the same 30 seeds (`signoff sim
-signoff/skybiasgen.toml mismatch --schematic --samples 30`). Sample by sample the two
-runs differ by up to 2.3 %, while at nominal they agree to the printed digit, so a seed
-draws other values for the extracted netlist, whose devices come in another order. Both
-figures are samples of the same spread.
+### What moved with the drift trims and the weaker kicks
 
-A later `.ci/run` on a clean clone of commit 2f7a4cc, which adds the row
-startup_hot_low, ended in SIGNOFF PASS for all three configurations in 16 minutes. It
-gave every figure of both tables again, to the last digit of values.csv, and
-startup_hot_low 11.02 uA.
+Against the runs recorded before (clean clone of 2112b40), the 1.2 V block's drift fell
+to a quarter or less (0.86, 0.95 and 0.72 % before) and the variant's by about a third
+(0.26, 0.17 and 0.32 % before), because each OTA pair is now a little unequal and the
+1.2 V output units are 15.1/16 of MA. The 1.2 V block's output current
+rose by 0.1 to 0.7 % and its active current by 2.2 uA, from the 5 % more branch current
+that its trim draws. The peak over the final current fell from 2.56 to 2.65 to 1.13 to
+1.35 (1.2 V) and from 2.71 to 3.25 to 1.82 to 1.88 (variant), at the cost of wake-up
+times of 0.48 to 0.62 us (0.38 to 0.53 before) and 0.74 to 0.78 us (0.51 to 0.72 before).
+The release tap of the 1.2 V block moved from 25.5 to 24.5 of 32 replica segments to keep
+the window inside 55 to 85 %. The mismatch figures moved from 0.0129 to 0.0144 and from
+0.0136 to 0.0160. The new and changed devices also change what each fixed seed draws,
+and how much of the move comes from that was not separated. Both figures stay inside
+0.02, and the variant's 0.016 is above the plan's 0.015 goal.
+
+That `.ci/run` took 14 minutes, and its values.csv of both block configurations equal,
+figure by figure, those of the `signoff run` of each made on the same circuits in the
+working tree before the commit.
 
 The crossings that the locked corners leave out are recorded for both blocks in
 doc/crossings.rst.
@@ -259,8 +265,8 @@ coefficients of both blocks.
 
 ## Measurements and their tests
 
-The settling time, the drift and line spans, the fit and the model's worst error are
-measured in Tcl, in benches/measure.tcl. The post script benches/post.tcl of the
+The settling time, the peak over the final value, the drift and line spans, the fit and
+the model's worst error are measured in Tcl, in benches/measure.tcl. The post script benches/post.tcl of the
 wakeup, wakeup_imbalance, drift and line testbenches and the model testbench use it, and
 tests/measure_test.tcl runs it on the signals in tests/cases, each with a known answer,
 unequal values in both orders where a worst is picked, and missing or garbled input. A

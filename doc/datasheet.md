@@ -1,7 +1,7 @@
 # skybiasgen datasheet
 
 skybiasgen is a 10 uA temperature-stable bias current reference in IHP SG13G2 for a
-radio SoC. It wakes from power-down to within 1 % of its final current in about 0.4 us,
+radio SoC. It wakes from power-down to within 1 % of its final current in about 0.5 us,
 so the PLL and VCO that it biases can be duty-cycled with it. Four PMOS outputs each
 source 10 uA into the diode-connected NMOS input of a next stage. A 3.3 V variant,
 skybiasgen_hv, serves an I/O domain and has its own section below.
@@ -13,7 +13,13 @@ circuit with sub-1-V operation", IEEE JSSC, May 1999). Two npn13G2 branches at 1
 of 8 units, QB of 64) are each shunted by an rppd resistor Rb, and QB has Ra in series.
 One NMOS-input OTA forces the branch nodes equal through a PMOS mirror, so each branch
 carries dVBE/Ra plus VBE/Rb, and Rb/Ra of 8 sets the zero temperature coefficient. The
-four outputs are copies of the mirror's unit.
+four outputs are copies of the mirror's unit, 15.1/16 of its width.
+
+The output units lose current against the mirror's MA as VA falls with temperature,
+because their VSD stays put while MA's grows by 120 mV from 0 to 85 C. The OTA's xm2 is
+6 % wider than xm1, and the offset that this builds in raises the branch current by 5 %
+and tilts it up with temperature by the same amount. The narrower output units take the
+5 % back, so the outputs drift by at most 0.23 %.
 
 Zero current is a second stable state. A start-up cell therefore kicks the mirror gate
 at every wake and on a VDD ramp, senses against a replica of Rb when the npn conduct, and
@@ -34,11 +40,12 @@ analog.
 ## Operation
 
 While PD is high, every branch is off and the block draws its leakage alone. When PD
-falls through VDD/2, the kick pulls the mirror gate down with 7 to 14 uA until the npn
-carry 20 % of the branch current, and the OTA then settles the loop. The outputs
-overshoot to about 2.6 times their final current for about 100 ns, which a next stage
-sees, and are within 1 % of their final value 0.36 to 0.54 us after the PD edge. The
-same sense starts the block when VDD ramps up with PD held low.
+falls through VDD/2, a pre-pull of 7 to 14 uA takes the mirror gate to just above the
+units' threshold, and a weaker kick then pulls it on until the npn carry 20 % of the
+branch current. The OTA then settles the loop. The outputs overshoot to at most 1.35
+times their final current for about 100 ns, which a next stage sees, and are within 1 %
+of their final value 0.48 to 0.62 us after the PD edge. The same sense starts the block
+when VDD ramps up with PD held low.
 
 ## Electrical characteristics
 
@@ -56,31 +63,36 @@ the other passive corner, temperature and supply.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.26 | 10.10 | 11.11 | uA | E, R1 |
-| Output current, each output | corners and crossings | 9.26 | 10.10 | 11.14 | uA | E, R1, R3 |
-| Spread of the output current over process | corners and crossings, against tt | -8.3 | | +10.3 | % | E, R1, R3 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.9 | | % | E, R1 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 8.98 | | 9.49 | uA | E, R3 |
-| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.94 | | 10.12 | uA | E, R3 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.72 | 0.86 | 0.95 | % | E, R1 |
-| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.22 | 0.42 | 0.50 | % | E, R1 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.38 | 0.41 | 0.53 | us | E, R1 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.36 | | 0.54 | us | E, R1, R3 |
-| Peak output current during a wake | corners | 23.7 | 26.7 | 29.0 | uA | E, R1 |
-| Output current after a 100 us VDD ramp, PD low | corners | 9.26 | 10.10 | 11.11 | uA | E, R1 |
-| Phase margin of the core loop | corners | 67.4 | 68.8 | 68.8 | deg | E, R1 |
-| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 62.4 | | 72.1 | deg | E, R3 |
-| Loop unity-gain frequency | corners and the two crossings | 1.30 | 1.67 | 2.14 | MHz | E, R1, R3 |
-| Supply current less the four outputs | corners | 34.0 | 38.0 | 42.5 | uA | E, R1 |
-| Power-down supply current | ff_hot | | | 71.6 | nA | E, R1 |
-| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 74.6 | nA | E, R3 |
-| Output current noise density, IOUT0 | 1 kHz, corners | 32.2 | 34.3 | 36.4 | pA/rtHz | E, R4 |
-| Output current noise density, IOUT0 | 1 MHz, corners | 4.60 | 5.14 | 5.90 | pA/rtHz | E, R4 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.2 | | 83.2 | % | E, R1 |
+| Output current, each output | corners | 9.26 | 10.11 | 11.19 | uA | E, R11 |
+| Output current, each output | corners and crossings | 9.23 | 10.11 | 11.22 | uA | E, R11, R13 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | E, R11, R13 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.3 | | % | E, R11 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 9.01 | | 9.51 | uA | E, R13 |
+| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.95 | | 10.13 | uA | E, R13 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.068 | 0.080 | 0.227 | % | E, R11 |
+| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.27 | 0.47 | 0.56 | % | E, R11 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.48 | 0.48 | 0.62 | us | E, R11 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.48 | | 0.68 | us | E, R11, R13 |
+| Peak output current during a wake | corners | 12.5 | 12.8 | 12.8 | uA | E, R11 |
+| Peak output current over its final value | corners | 1.13 | 1.27 | 1.35 | | E, R11 |
+| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.03 | | 1.55 | | E, R13 |
+| Output current after a 100 us VDD ramp, PD low | corners | 9.26 | 10.11 | 11.19 | uA | E, R11 |
+| Phase margin of the core loop | corners | 66.5 | 67.1 | 68.9 | deg | E, R11 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 62.4 | | 71.1 | deg | E, R13 |
+| Loop unity-gain frequency | corners and the two crossings | 1.44 | 1.88 | 2.26 | MHz | E, R11, R13 |
+| Supply current less the four outputs | corners | 35.8 | 40.2 | 45.3 | uA | E, R11 |
+| Power-down supply current | ff_hot | | | 74.1 | nA | E, R11 |
+| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 77.0 | nA | E, R13 |
+| Output current noise density, IOUT0 | 1 kHz, corners, circuits before the drift trim | 32.2 | 34.3 | 36.4 | pA/rtHz | E, R4 |
+| Output current noise density, IOUT0 | 1 MHz, corners, circuits before the drift trim | 4.60 | 5.14 | 5.90 | pA/rtHz | E, R4 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.1 | | 83.7 | % | E, R11 |
 | Core reference current, both branches fed equally | corners | 9.14 | 10.00 | 11.02 | uA | L, R2 |
 
-The power-down current at tt and ss_cold is 2.8 nA and 0.3 nA, from the wake runs of the
-model testbench in R1 and R6, which start from zero with PD high. The supply current at
+The power-down current at tt and ss_cold is 2.9 nA and 0.3 nA, from the wake runs of the
+model testbench in R11, which start from zero with PD high. The peak of 1.55 times the final
+current at ff MOS, 0 C and worst-case passives is above the 1.5 that the wakeup_peak row
+holds at the locked corners. The noise figures were not run again on the trimmed
+circuits, because no row uses the noise testbench and it is not part of the runs. The supply current at
 ss_cold and ff_hot comes from the same runs, at tt from the active_current row.
 
 The noise figures come from ngspice's .noise at an operating point taken from a 500 us
@@ -92,19 +104,19 @@ top at 1 kHz, and the channel thermal noise of the OTA and of MB, shaped by the 
 
 ## Curves
 
-Output current against temperature at each corner (R1, the drift testbench, IOUT0):
+Output current against temperature at each corner (R11, the drift testbench, IOUT0):
 
 ![Iout against temperature](plots/iout_temperature.png)
 
-The first wake at each corner (R1, the wakeup testbench, IOUT0):
+The first wake at each corner (R11, the wakeup testbench, IOUT0):
 
 ![Wake-up](plots/wakeup.png)
 
-Output current against VDD at each corner (R1, the line testbench, IOUT0):
+Output current against VDD at each corner (R11, the line testbench, IOUT0):
 
 ![Iout against VDD](plots/iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R1, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R11, the mismatch testbench):
 
 ![Mismatch spread](plots/mismatch.png)
 
@@ -121,7 +133,7 @@ as generated.
 | Part | Area | Source |
 |---|---|---|
 | sbg_core, drawn | 8756.7 um2 (79.06 by 110.76 um) | L, R2 |
-| sbg_ota, sbg_mirror, sbg_startup and sbg_outbank | 2401.4 um2 of devices, an estimate before spacing and routing | R5 |
+| sbg_ota, sbg_mirror, sbg_startup and sbg_outbank | 4293.1 um2 of devices, an estimate before spacing and routing; 2096 um2 of it is the start-up cell's kick resistor | R5 |
 
 ## Model
 
@@ -138,16 +150,17 @@ ipd. Compile it with `openvaf models/skybiasgen.va` and load it in ngspice with
 
 The model testbench fits the coefficients at each corner from the transistors at 5, 25,
 45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. These
-figures come from R6:
+figures come from R11:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.096 | -9.551e-05 | -2.567e-07 | 9.499e-10 | 89.1 | 38.0 | 2.8 | 0.0010 % | 0.86 % |
-| ss_cold | 9.2376 | -1.060e-04 | -1.574e-07 | -3.790e-10 | 115.7 | 34.0 | 0.3 | 0.0006 % | 0.95 % |
-| ff_hot | 11.168 | -8.550e-05 | -2.143e-07 | 3.195e-09 | 81.6 | 42.5 | 71.6 | 0.0017 % | 0.72 % |
+| tt | 10.111 | -5.830e-06 | -1.529e-07 | 4.834e-10 | 104.7 | 40.2 | 2.9 | 0.0007 % | 0.081 % |
+| ss_cold | 9.2514 | -2.386e-05 | -3.119e-08 | -7.317e-10 | 133.8 | 35.8 | 0.3 | 0.0006 % | 0.227 % |
+| ff_hot | 11.186 | 9.024e-06 | -1.362e-07 | 1.273e-09 | 111.5 | 45.3 | 74.1 | 0.0004 % | 0.068 % |
 
-The model's drift lies within 0.0003 points of the transistors' drift over the same
-eleven temperatures at every corner.
+The model's drift lies within 0.0007 points of the transistors' drift over the same
+eleven temperatures at every corner. The linear term a1 was -9.6e-05/K at tt before the
+OTA trim.
 
 ## 3.3 V variant
 
@@ -161,14 +174,20 @@ are 64/2 um in eight fingers, so they run at a gm/Id of 10 to 11.7 with VG about
 below VDD.
 
 The start-up cell keeps the principle of the 1.2 V cell. At each wake a pre-pull first
-takes VG quickly to just above the units' threshold, then the kick of 8 to 13 uA takes
-over until the npn carry 20 % of the branch current. The comparator has a PMOS input
+takes VG quickly to just above the units' threshold, then a kick through 108 rppd units
+takes over until the npn carry 20 % of the branch current. The comparator has a PMOS input
 pair, and it and its second stage take their bias from VG, so nothing of the cell draws
 current in power-down.
 
 The unit's gm/Id and the kick current come from single-device probes and from the start-up
 cell's own testbench, made while the blocks were designed and not kept. The kick was 8.0,
-10.1 and 12.6 uA at ss_cold, tt and ff_hot with VG held 0.8 V below VDD.
+10.1 and 12.6 uA at ss_cold, tt and ff_hot with VG held 0.8 V below VDD, when it had 36
+units. The kick of 108 units was not measured on its own; its resistance is three times
+that.
+
+The variant's OTA pair has xm1 1.5 % wider than xm2. In the weak-inversion pair this
+builds in an offset of about 0.5 mV that grows with absolute temperature, which centres
+the drift's bow over 0 to 85 C.
 
 ### Pins
 
@@ -193,48 +212,50 @@ by two thick-oxide inverters on the same supply through 1 kOhm and 20 fF.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.13 | 9.99 | 11.02 | uA | E, R7 |
-| Output current, each output | corners and crossings | 9.13 | 9.99 | 11.02 | uA | E, R7, R8 |
-| Spread of the output current over process | corners and crossings, against tt | -8.6 | | +10.3 | % | E, R7, R8 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.1 | | % | E, R7 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.79 | | 9.37 | uA | E, R8 |
-| Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 9.98 | | 10.00 | uA | E, R8 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.17 | 0.26 | 0.32 | % | E, R7 |
-| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0072 | 0.0093 | 0.0103 | % | E, R7 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.51 | 0.64 | 0.72 | us | E, R7 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.52 | | 1.22 | us | E, R7, R8 |
-| Peak output current during a wake | corners | 24.7 | 29.8 | 35.8 | uA | E, R7 |
-| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.13 | 9.99 | 11.02 | uA | E, R7 |
-| Phase margin of the core loop | corners | 59.3 | 61.7 | 65.8 | deg | E, R7 |
-| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 58.6 | | 67.1 | deg | E, R8 |
-| Loop unity-gain frequency | corners and the two crossings | 1.24 | 1.50 | 1.58 | MHz | E, R7, R8 |
-| Supply current less the four outputs | corners | 35.2 | 38.6 | 42.6 | uA | E, R7 |
-| Power-down supply current | ff_hot | | | 7.4 | nA | E, R7 |
-| Output current noise density, IOUT0 | 1 kHz, corners | 11.6 | 12.4 | 13.7 | pA/rtHz | E, R9 |
-| Output current noise density, IOUT0 | 1 MHz, corners | 3.96 | 4.27 | 4.72 | pA/rtHz | E, R9 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.3 | | 84.4 | % | E, R7 |
+| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | E, R12 |
+| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | E, R12, R14 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | E, R12, R14 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.8 | | % | E, R12 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.88 | | 9.49 | uA | E, R14 |
+| Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | E, R14 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.115 | 0.158 | 0.203 | % | E, R12 |
+| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0066 | 0.0066 | 0.0084 | % | E, R12 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.74 | 0.74 | 0.78 | us | E, R12 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.74 | | 0.80 | us | E, R12, R14 |
+| Peak output current during a wake | corners | 16.7 | 18.7 | 20.9 | uA | E, R12 |
+| Peak output current over its final value | corners | 1.82 | 1.85 | 1.88 | | E, R12 |
+| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.67 | | 2.10 | | E, R14 |
+| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | E, R12 |
+| Phase margin of the core loop | corners | 63.8 | 63.8 | 68.5 | deg | E, R12 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 59.7 | | 69.4 | deg | E, R14 |
+| Loop unity-gain frequency | corners and the two crossings | 1.24 | 1.50 | 1.63 | MHz | E, R12, R14 |
+| Supply current less the four outputs | corners | 35.4 | 38.8 | 42.9 | uA | E, R12 |
+| Power-down supply current | ff_hot | | | 7.4 | nA | E, R12 |
+| Output current noise density, IOUT0 | 1 kHz, corners, circuits before the drift trim | 11.6 | 12.4 | 13.7 | pA/rtHz | E, R9 |
+| Output current noise density, IOUT0 | 1 MHz, corners, circuits before the drift trim | 3.96 | 4.27 | 4.72 | pA/rtHz | E, R9 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 55.9 | | 83.8 | % | E, R12 |
 
-The wake-up at ff MOS, 0 C and worst-case passives (1.22 us) is the only figure on record
-above the 1 us stretch target. The power-down current at tt and ss_cold is 1.1 nA and
-0.5 nA, and the supply current at ss_cold and ff_hot 35.2 and 42.6 uA, from the wake runs
-of the model testbench in R7. The wake overshoots to 2.7 to 3.2 times the final current
-for about 100 ns, as the curve below shows.
+The power-down current at tt and ss_cold is 1.1 nA and 0.5 nA, and the supply current at
+ss_cold and ff_hot 35.4 and 42.9 uA, from the wake runs of the model testbench in R12. The
+wake overshoots to 1.82 to 1.88 times the final current for about 100 ns, as the curve
+below shows, which misses the 1.5 of the wakeup_peak row (pending). At ff MOS, 0 C and worst-case passives the peak is 2.10 and the wake-up 0.76 us,
+which was 1.22 us with the kick of 36 units.
 
 ### Curves
 
-Output current against temperature at each corner (R7, the drift testbench, IOUT0):
+Output current against temperature at each corner (R12, the drift testbench, IOUT0):
 
 ![Iout against temperature, 3.3 V variant](plots/hv_iout_temperature.png)
 
-The first wake at each corner (R7, the wakeup testbench, IOUT0):
+The first wake at each corner (R12, the wakeup testbench, IOUT0):
 
 ![Wake-up, 3.3 V variant](plots/hv_wakeup.png)
 
-Output current against VDD at each corner (R7, the line testbench, IOUT0):
+Output current against VDD at each corner (R12, the line testbench, IOUT0):
 
 ![Iout against VDD, 3.3 V variant](plots/hv_iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R7, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R12, the mismatch testbench):
 
 ![Mismatch spread, 3.3 V variant](plots/hv_mismatch.png)
 
@@ -246,7 +267,7 @@ signoff/skybiasgen_hv.toml`.
 | Part | Area | Source |
 |---|---|---|
 | sbg_core, drawn, shared with the 1.2 V block | 8756.7 um2 (79.06 by 110.76 um) | L, R2 |
-| sbg_ota_hv, sbg_mirror_hv, sbg_startup_hv and sbg_outbank_hv | 7214.6 um2 of devices, an estimate before spacing and routing | R10 |
+| sbg_ota_hv, sbg_mirror_hv, sbg_startup_hv and sbg_outbank_hv | 9103.4 um2 of devices, an estimate before spacing and routing; 2830 um2 of it is the start-up cell's kick resistor | R10 |
 
 The OTA holds 118 rppd segments for its degeneration and its tail, and 3525 um2 of the
 devices' area is the OTA's.
@@ -255,15 +276,15 @@ devices' area is the OTA's.
 
 The same module, skybiasgen_va, serves the variant. The model testbench fits it at the
 variant's corners, at the same temperatures as for the 1.2 V block. These figures come
-from R7:
+from R12:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.9904 | -1.274e-05 | -5.649e-07 | 3.417e-10 | 139.8 | 38.6 | 1.1 | 0.0002 % | 0.26 % |
-| ss_cold | 9.1349 | 2.975e-06 | -5.658e-07 | 2.699e-10 | 156.2 | 35.2 | 0.5 | 0.0001 % | 0.17 % |
-| ff_hot | 11.054 | -2.253e-05 | -5.590e-07 | 8.699e-10 | 110.9 | 42.6 | 7.5 | 0.0008 % | 0.32 % |
+| tt | 10.065 | 4.440e-06 | -5.631e-07 | 3.199e-10 | 160.5 | 38.8 | 1.1 | 0.0002 % | 0.158 % |
+| ss_cold | 9.2023 | 2.028e-05 | -5.643e-07 | 2.499e-10 | 169.3 | 35.4 | 0.5 | 0.0001 % | 0.115 % |
+| ff_hot | 11.138 | -5.482e-06 | -5.571e-07 | 8.340e-10 | 162.2 | 42.9 | 7.5 | 0.0008 % | 0.204 % |
 
-The model's drift lies within 0.0008 points of the transistors' drift over the same
+The model's drift lies within 0.0009 points of the transistors' drift over the same
 eleven temperatures at every corner. Its temperature law is nearly a parabola here,
 because the linear term is small.
 
@@ -276,13 +297,12 @@ own table.
 
 | Run | What was run |
 |---|---|
-| R1 | `signoff run signoff/skybiasgen.toml` on commit 9cee76f, which ended in SIGNOFF PASS |
-| R2 | `signoff run signoff/sbg_core.toml` on the same commit, SIGNOFF PASS |
-| R3 | `make crossings` on commit 2b3ef62, recorded in doc/crossings.rst (same circuits and core layout) |
+| R2 | `signoff run signoff/sbg_core.toml` on commit 9cee76f, SIGNOFF PASS; the core is unchanged since, and the `.ci/run` of R11 gave the same core_current and area |
 | R4 | `signoff sim signoff/skybiasgen.toml noise --corner C` for each corner, on commit 9cee76f |
 | R5 | `tclsh scripts/device_area.tcl`, W x L of every device summed |
-| R6 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit fe5c0ff, SIGNOFF PASS, whose model testbench measures its sweeps in benches/measure.tcl; every row other than the model's reads as in R1 |
-| R7 | `signoff run signoff/skybiasgen_hv.toml` from `.ci/run` on a clean clone of commit 4a70ee6, SIGNOFF PASS. In the same run every figure of the 1.2 V block's values.csv equals, to its last digit, that of a `signoff run signoff/skybiasgen.toml` on commit fa293ff (the circuits and testbenches of fe5c0ff), made before the testbenches were shared |
-| R8 | `make -o extract crossings-hv` on the tree of commit 4a70ee6, and its 30 mismatch seeds again with the thick-oxide mismatch models, recorded in doc/crossings.rst |
 | R9 | `signoff sim signoff/skybiasgen_hv.toml noise --corner C` for each corner, on the circuits and testbenches of commit 4a70ee6 |
 | R10 | `tclsh scripts/device_area.tcl skybiasgen_hv`, W x L of every device summed |
+| R11 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit 05678fa, SIGNOFF PASS |
+| R12 | `signoff run signoff/skybiasgen_hv.toml` from the same `.ci/run`, SIGNOFF OPEN with the row wakeup_peak pending |
+| R13 | `make crossings` on the tree of commit 05678fa (its circuits and testbenches), recorded in doc/crossings.rst |
+| R14 | `make -o extract crossings-hv` on the same tree, beside R13, recorded in doc/crossings.rst |
