@@ -202,9 +202,11 @@ Against the runs recorded before (clean clone of 2112b40), the 1.2 V block's dri
 to a quarter or less (0.86, 0.95 and 0.72 % before) and the variant's by about a third
 (0.26, 0.17 and 0.32 % before), because each OTA pair is now a little unequal and the
 1.2 V output units are 15.1/16 of MA. The 1.2 V block's output current
-rose by 0.1 to 0.7 % and its active current by 2.2 uA, from the 5 % more branch current
-that its trim draws. The peak over the final current fell from 2.56 to 2.65 to 1.13 to
-1.35 (1.2 V) and from 2.71 to 3.25 to 1.82 to 1.88 (variant), at the cost of wake-up
+moved by -0.1 to +0.7 % and its active current by +2.2 uA, from the 5 % more branch
+current that its trim draws, and the variant's output current rose by 0.7 to 0.9 %. The
+peak over the final current fell from 2.56 to 2.65 to 1.13 to 1.35 (1.2 V) and from 2.71
+to 3.25 to 1.82 to 1.88 (variant), the earlier figures from the scratch runs of
+doc/failures.rst, at the cost of wake-up
 times of 0.48 to 0.62 us (0.38 to 0.53 before) and 0.74 to 0.78 us (0.51 to 0.72 before).
 The release tap of the 1.2 V block moved from 25.5 to 24.5 of 32 replica segments to keep
 the window inside 55 to 85 %. The mismatch figures moved from 0.0129 to 0.0144 and from
