@@ -141,7 +141,9 @@ xvp1 det pdk dp_2 VSS sg13_lv_nmos w=0.15u l=15u ng=1
 xvp2 dp_2 pdk dp_3 VSS sg13_lv_nmos w=0.15u l=15u ng=1
 xvp3 dp_3 pdk dp_4 VSS sg13_lv_nmos w=0.15u l=15u ng=1
 xvp4 dp_4 pdk VSS VSS sg13_lv_nmos w=0.15u l=15u ng=1
+* reset det in power-down, so the pre-pull is armed at the wake
 xvr det pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* inverter to the pre-pull switch, minimum devices on a node that only switches once
 xvip pre_g det VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xvin pre_g det VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpre pre_tap pre_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -118,7 +118,7 @@ xvin pre_g det VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * current that 36 units drew
 * With 36 units the branch current ran past its final value before VA let the comparator
 * trip, and the outputs peaked at 2.7 to 3.2 times their final current. 108 units bring that
-* to about 1.9 and keep the wake under 0.85 us.
+* to 1.82 to 1.88 and keep the wake under 0.8 us.
 * At each wake the pre-pull shorts the 25 long segments, for 45 to 70 uA, until det trips.
 xrk1 VG rk_2 VSS rppd w=1u l=26.2u
 xrk2 rk_2 rk_3 VSS rppd w=1u l=26.2u

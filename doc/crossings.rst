@@ -164,7 +164,8 @@ A first pass of the same target, on the blocks before the fix in doc/failures.rs
 locked at 120 to 160 uA after a VDD ramp at 85 C"), found the startup testbench at
 160 uA (ss_hot) and 143 uA (ff_hot_low). The ff_hot_low case is now the variant's own row
 startup_hot_low, the startup testbench at ff_hot run at 2.97 V, which read 142.8 uA with
-the two circuit files of commit bfb7df6 and reads 11.02 uA now (`signoff sim
-signoff/skybiasgen_hv.toml startup --corner ff_hot --at vdd=2.97`). No locked corner
+the two circuit files of commit bfb7df6 and 11.02 uA on those of commit 4a70ee6 (`signoff
+sim signoff/skybiasgen_hv.toml startup --corner ff_hot --at vdd=2.97`), and 11.12 uA in
+R12 of the datasheet on those of commit 05678fa. No locked corner
 pairs slow MOS with best-case passives, so ss_hot stays a crossing run. The release
 window of the variant is its own row pair, as for the 1.2 V block.

@@ -318,7 +318,9 @@ in the 1.2 V block and 2.71 to 3.25 in the variant. The kick drives VG at 3 to 5
 VA and the tap lag the branch current by about 50 ns through the core's and the
 replica's capacitance, and the comparator lets go only once VA clamps at VBE. A kick of
 16, 24, 32 and 48 segments in the 1.2 V block gave peaks of 2.01, 1.76, 1.63 and 1.48 at
-worst, but the wake at ss_cold grew to 0.63, 0.72, 0.81 and 0.99 us. The variant's kick of
+worst, but the wake at ss_cold grew to 0.63, 0.72, 0.81 and 0.99 us. A run with a kick of 40
+segments stopped before its end at ss_cold. That stop was not looked into and the run's
+other figures were not kept, because the kick alone was set aside. The variant's kick of
 72 and 108 units gave 2.28 and 1.88 at worst, with wakes of 0.67 and 0.80 us.
 
 Pre-pull in the 1.2 V block
