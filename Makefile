@@ -22,11 +22,15 @@ netlists: circuits/sbg_core.spice
 circuits/sbg_core.spice: scripts/gen_core.tcl scripts/sbg_core.units
 	tclsh scripts/gen_core.tcl $@
 
-# Draw the core from the same unit counts
-gds: build/gds/sbg_core.gds
+# Draw every block that has a script, the core from the same unit counts as its netlist
+BLOCKS := $(patsubst scripts/draw_%.py,%,$(wildcard scripts/draw_*.py))
+gds: $(BLOCKS:%=build/gds/sbg_%.gds)
 
 build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
 	$(KLAYOUT) -zz -rd out=$@ -r scripts/draw_core.py
+
+build/gds/sbg_%.gds: scripts/draw_%.py scripts/sbg_draw.py
+	$(KLAYOUT) -zz -rd out=$@ -r $<
 
 # Render the drawn core for the docs
 figures: doc/sbg_core.png
@@ -48,15 +52,19 @@ extract: gds
 test:
 	mkdir -p build/gds
 	tclsh scripts/gen_core.tcl circuits/sbg_core.spice
-	$(KLAYOUT) -zz -rd out=build/gds/sbg_core.gds -r scripts/draw_core.py
-	@status=0; \
+	$(MAKE) -B gds
+	@status=0; summary=build/test-summary.txt; : > $$summary; \
 	echo "== tests of the project's measurements"; \
-	tclsh tests/measure_test.tcl || status=1; \
+	tclsh tests/measure_test.tcl > build/measure-test.log 2>&1; code=$$?; \
+	cat build/measure-test.log; \
+	echo "measurement tests: $$(tail -n 1 build/measure-test.log) (exit $$code)" >> $$summary; \
+	[ $$code -eq 0 ] || status=1; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1; code=$$?; \
 	  cat build/signoff-run.log; \
 	  last=$$(tail -n 1 build/signoff-run.log); \
+	  echo "$$config: $$last (exit $$code)" >> $$summary; \
 	  case "$$last" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "== $$config did not end in PASS or OPEN (exit $$code)"; status=1 ;; \
@@ -64,6 +72,7 @@ test:
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== summary"; cat $$summary; \
 	exit $$status
 
 clean:
