@@ -44,9 +44,10 @@ plots:
 	tclsh scripts/plot_datasheet.tcl skybiasgen
 	tclsh scripts/plot_datasheet.tcl skybiasgen_hv
 
-# Write the extracted core netlist that the crossing runs simulate
+# Write the extracted netlists that the crossing runs simulate
 extract: gds
 	$(SIGNOFF) extract signoff/sbg_core.toml sbg_core
+	$(SIGNOFF) extract signoff/sbg_blocks.toml $(filter-out sbg_core,$(BLOCKS:%=sbg_%))
 
 # Rebuild, sign off every configuration, then list what is still open
 test:

@@ -124,17 +124,11 @@ xstart PD VG VA_CORE VDD 0 sbg_startup_hv
 cota OTA_OUT 0 1p
 .ends
 
-* devices that the release and imbalance testbenches reach, and the release's shifts
+* the release's shifts, which benches/shifted.tcl applies to every finger of each device
 * Each shift is three sigma by Pelgrom from the gate areas: the copy against MA, MB
 * against MA, the comparator and the OTA each referred to its input as one device.
 .control
 if hv_block = 1
-  set ma_ids = "@n.xdut.xtop.xblock.xmirror.xma.nsg13_hv_pmos[ids]"
-  set mb_ids = "@n.xdut.xtop.xblock.xmirror.xmb.nsg13_hv_pmos[ids]"
-  set mb_vto = "@n.xdut.xtop.xblock.xmirror.xmb.nsg13_hv_pmos[delvto]"
-  set ota_vto = "@n.xdut.xtop.xblock.xota.xm1.nsg13_hv_pmos[delvto]"
-  set copy_vto = "@n.xrig.xstart.xms.nsg13_hv_pmos[delvto]"
-  set comparator_vto = "@n.xrig.xstart.xci2.nsg13_hv_pmos[delvto]"
   * the kick gate swings to VDD here
   let kick_level = 1.0
   * copy 64 um2 against 128 um2, pair, loads and keep of the comparator, four OTA pairs
@@ -143,12 +137,6 @@ if hv_block = 1
   let shift_ota = 0.0022
   let shift_mb = 0.0017
 else
-  set ma_ids = "@n.xdut.xtop.xblock.xmirror.xma.nsg13_lv_pmos[ids]"
-  set mb_ids = "@n.xdut.xtop.xblock.xmirror.xmb.nsg13_lv_pmos[ids]"
-  set mb_vto = "@n.xdut.xtop.xblock.xmirror.xmb.nsg13_lv_pmos[delvto]"
-  set ota_vto = "@n.xdut.xtop.xblock.xota.xm1.nsg13_lv_nmos[delvto]"
-  set copy_vto = "@n.xrig.xstart.xms.nsg13_lv_pmos[delvto]"
-  set comparator_vto = "@n.xrig.xstart.xcn2.nsg13_lv_nmos[delvto]"
   let kick_level = 0.5
   let shift_copy = 0.0014
   let shift_comparator = 0.0045

@@ -104,10 +104,10 @@ proc wakeup_imbalance {} {
         lappend settle_times $settle
         puts "wake with MB shifted by $shift V: IOUT0 within 1 % after [format %g [expr {$settle * 1e6}]] us"
 
-        # Report the imbalance actually applied
+        # Report the size of the imbalance actually applied, summed over every finger
         set ma [measure::average $times $ima $from $run_end]
         set mb [measure::average $times $imb $from $run_end]
-        figure imbalance_pct [expr {($mb / $ma - 1.0) * 100.0}]
+        figure imbalance_pct [expr {abs($mb / $ma - 1.0) * 100.0}]
         figure iout_ua [microamps $final]
     }
     figure t_settle_us [expr {[measure::worst_time $settle_times] * 1e6}]

@@ -1,6 +1,7 @@
 skybiasgen kick release point against the final branch current
 
 .include benches/fixture.spice
+.include devices.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ vpa va va_core 0
 .csparam vcontrol={vdd_ctl}
 
 .control
-* The fixture names the shifted devices and their three-sigma shifts for the block.
+* The fixture gives the three-sigma shifts, devices.spice every finger of each shifted device.
 save i(vpa) v(xrig.xstart.kick_g) v(xdut.xtop.vg) $ma_ids
 let low = 1000
 let high = 0
@@ -39,10 +40,15 @@ foreach temp_c 0 85
   while run < 3
     let shift_a = (run = 1) * shift_ota
     let shift_b = (run = 2) * shift_mb
-    alter $ota_vto = $&shift_a
-    alter $mb_vto = $&shift_b
+    foreach device $ota_vto
+      alter $device = $&shift_a
+    end
+    foreach device $mb_vto
+      alter $device = $&shift_b
+    end
     tran 2n 5u uic
-    meas tran ifinal avg $ma_ids from=4u to=5u
+    let ma_current = $ma_sum
+    meas tran ifinal avg ma_current from=4u to=5u
     meas tran vgfinal avg v(xdut.xtop.vg) from=4u to=5u
     let const.final[const.run] = ifinal
     if run = 0
@@ -51,8 +57,9 @@ foreach temp_c 0 85
     setplot const
     let run = run + 1
   end
-  alter $ota_vto = 0
-  alter $mb_vto = 0
+  foreach device $ota_vto $mb_vto
+    alter $device = 0
+  end
 
   * branch current where the kick lets go, nominal, copy shifted, comparator shifted
   * The ramp runs from 120 mV above the final VG to 20 mV below it in 40 us, slowly
@@ -65,16 +72,21 @@ foreach temp_c 0 85
   while run < 3
     let shift_a = (run = 1) * shift_copy
     let shift_b = (run = 2) * shift_comparator
-    alter $copy_vto = $&shift_a
-    alter $comparator_vto = $&shift_b
+    foreach device $copy_vto
+      alter $device = $&shift_a
+    end
+    foreach device $comparator_vto
+      alter $device = $&shift_b
+    end
     tran 10n 42u uic
     meas tran itrip find i(vpa) when v(xrig.xstart.kick_g)=$&kick_level fall=1
     let const.trip[const.run] = itrip
     setplot const
     let run = run + 1
   end
-  alter $copy_vto = 0
-  alter $comparator_vto = 0
+  foreach device $copy_vto $comparator_vto
+    alter $device = 0
+  end
 
   * worst release point, the linear sum of the shifts
   let dcopy = abs(trip[1] - trip[0])

@@ -1,6 +1,7 @@
 skybiasgen wake-up with MB forced three sigma off MA
 
 .include benches/fixture.spice
+.include devices.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -18,17 +19,21 @@ vm3 iout3 o3 0
 
 .option method=gear reltol=1e-4
 .control
-* The fixture names MA and MB for the block.
+* devices.spice names every finger of MA and MB.
 save v(pd) i(vm0) $ma_ids $mb_ids
 set wr_singlescale
 
 * MB threshold shifted by 2.5 mV either way, at least 2.1 % of current (three sigma of MA against MB)
 foreach shift 0.0025 -0.0025
-  alter $mb_vto = $shift
+  foreach device $mb_vto
+    alter $device = $shift
+  end
   tran 2n 8u uic
 
   * write PD, IOUT0 and the MA and MB currents for benches/post.tcl
-  wrdata imbalance_$shift v(pd) i(vm0) $ma_ids $mb_ids
+  let ma_current = $ma_sum
+  let mb_current = $mb_sum
+  wrdata imbalance_$shift v(pd) i(vm0) ma_current mb_current
 end
 .endc
 

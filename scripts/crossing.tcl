@@ -8,6 +8,8 @@
 # `signoff extract signoff/sbg_core.toml sbg_core` writes to build/extracted/sbg_core.spice.
 # BLOCK is skybiasgen (the default) or skybiasgen_hv, whose configuration in signoff/
 # names the cells and whose benches/select_BLOCK.spice picks the testbenches' fixture.
+# Every other cell with a layout key in that configuration runs from its extraction in
+# build/extracted/, which `make extract` writes.
 # SEED picks the kit's mismatch models; LOAD_W and LOAD_L resize the next-stage load diode.
 
 set usage "usage: crossing.tcl ?-core FILE? ?-block BLOCK? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
@@ -80,6 +82,33 @@ if {![regexp -line {^cells = \[(.*)\]$} $config -> cell_list]} {
     exit 1
 }
 set cells [lsearch -all -inline -not [string map {\" "" , " "} $cell_list] sbg_core]
+
+# Take each drawn block's extraction in place of its schematic
+# A drawn block has no estimated wire loads left in its schematic, so it must never run as one.
+set drawn {}
+foreach {- cell} [regexp -all -inline -line {^\[\[cell\]\]\nname = "(\w+)"\nlayout = } $config] {
+    if {$cell ne "sbg_core"} {
+        lappend drawn $cell
+    }
+}
+set netlists {}
+foreach cell $cells {
+    if {$cell ni $drawn} {
+        lappend netlists $root/circuits/$cell.spice
+        continue
+    }
+    set path $root/build/extracted/$cell.spice
+    if {![file isfile $path]} {
+        puts stderr "$run: $cell is drawn, but its extraction $path is missing, write it with `make extract`"
+        exit 1
+    }
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" [slurp $path]]} {
+        puts stderr "$run: $path defines no subcircuit $cell"
+        exit 1
+    }
+    lappend netlists $path
+}
+set drawn_label [expr {[llength $drawn] ? " [join $drawn ,]=extracted" : ""}]
 set limits [slurp $root/signoff/$block.limits.toml]
 if {![regexp -line {vdd_min = ([0-9.]+), vdd_max = ([0-9.]+)} $limits -> vdd_min vdd_max]} {
     puts stderr "$run: signoff/$block.limits.toml gives no supply range"
@@ -88,7 +117,7 @@ if {![regexp -line {vdd_min = ([0-9.]+), vdd_max = ([0-9.]+)} $limits -> vdd_min
 
 # Choose the model sections
 set suffix [expr {$seed ne "" ? "_mismatch" : ""}]
-set header "* crossing $name: $process MOS, $passives passives, $temp C, $vdd V, core=$core_label\n"
+set header "* crossing $name: $process MOS, $passives passives, $temp C, $vdd V, core=$core_label$drawn_label\n"
 append header ".lib $models/cornerMOSlv.lib mos_$process$suffix\n"
 append header ".lib $models/cornerMOShv.lib mos_$process$suffix\n"
 append header ".lib $models/cornerRES.lib res_$passives$suffix\n"
@@ -104,8 +133,8 @@ append header ".include $root/benches/select_$block.spice\n"
 # Give the core and the cells first, because ngspice keeps a subcircuit's first definition
 # and the fixture includes every leaf's schematic again.
 append header ".include $core_path\n"
-foreach cell $cells {
-    append header ".include $root/circuits/$cell.spice\n"
+foreach netlist $netlists {
+    append header ".include $netlist\n"
 }
 
 # Splice the bench after its title line, with project paths made absolute
@@ -133,7 +162,7 @@ set f [open $run_dir/.spiceinit w]
 puts $f "$init\nset num_threads=1"
 close $f
 set ::env(PDK) ihp-sg13g2
-puts "$run core=$core_label: running in $run_dir"
+puts "$run core=$core_label$drawn_label: running in $run_dir"
 cd $run_dir
 
 # Line-buffer the output, since a note on stderr can otherwise land in the middle of a printed figure.
@@ -193,7 +222,7 @@ if {$failed} {
 
 # Report the figures, or the failure
 if {$reason ne ""} {
-    puts "$run core=$core_label: FAILED to run, $reason, see $run_dir/run.log"
+    puts "$run core=$core_label$drawn_label: FAILED to run, $reason, see $run_dir/run.log"
     exit 1
 }
-puts "$run core=$core_label: [join $figures { }]"
+puts "$run core=$core_label$drawn_label: [join $figures { }]"
