@@ -32,11 +32,11 @@ build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
 build/gds/sbg_%.gds: scripts/draw_%.py scripts/sbg_draw.py
 	$(KLAYOUT) -zz -rd out=$@ -r $<
 
-# Render the drawn core for the docs
-figures: doc/sbg_core.png
+# Render every drawn block for the docs
+figures: $(BLOCKS:%=doc/sbg_%.png)
 
-doc/sbg_core.png: build/gds/sbg_core.gds scripts/render_core.py
-	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r scripts/render_core.py
+doc/sbg_%.png: build/gds/sbg_%.gds scripts/render_block.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r scripts/render_block.py
 
 # Plot the datasheet's curves of both blocks from their last sign-off runs, installing gnuplot where it is missing
 plots:

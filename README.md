@@ -283,7 +283,7 @@ fail `make test`.
 | scripts/sbg_core.units | the core's unit counts, read by both generators below |
 | scripts/gen_core.tcl | writes circuits/sbg_core.spice |
 | scripts/draw_core.py | draws the core into build/gds/sbg_core.gds (KLayout) |
-| scripts/render_core.py | renders the GDS to doc/sbg_core.png (KLayout) |
+| scripts/render_block.py | renders each drawn block's GDS to doc/sbg_NAME.png (KLayout) |
 | scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list |
 | benches/ | ngspice testbenches, one for each transistor row, shared by both blocks |
 | benches/fixture.spice, benches/select_*.spice | the block under test with its driver and loads, and the includes by which each configuration picks its block |
