@@ -17,7 +17,9 @@ xm4 OUT dp VDD VDD sg13_lv_pmos w=8u l=4u ng=1
 xm5 IBN IBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 xm6 tail IBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 
-* estimated wire loads, ideal
-cwdp dp VSS 5f
-cwtail tail VSS 5f
+* end dummies, off
+xm7 VDD VDD VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+xm8 VDD VDD VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+xm9 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xm10 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 .ends
