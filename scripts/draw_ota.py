@@ -41,9 +41,11 @@ rows = [
     {"name": "load", "sites": ["xm7", "xm3", "xm4", "xm4", "xm3", "xm8"], "gap": 1.0,
      "drain_tracks": ["VDD", "dp", "OUT"], "gate_tracks": ["dp", "VDD"]},
 ]
-matched = [("tail", "xm5", "xm6"), ("load", "xm3", "xm4")]
+matched = [(["pair_low", "pair_high"], "xm1", "xm2"),
+           (["tail"], "xm5", "xm6"),
+           (["load"], "xm3", "xm4")]
 
-# Vertical Metal3 spines at the left, one a net; VSS runs in Metal2 to the ring
+# Metal3 spines at the left, one for each net but VSS, which runs in Metal2 to the ring
 spine_order = ["IBN", "tail", "INP", "INN", "dp", "OUT", "VDD"]
 ring_left, ring_width = 0.0, 1.0
 spine_x = {net: 2.5 + 1.0 * n for n, net in enumerate(spine_order)}
@@ -93,9 +95,8 @@ def centroid(names, row_names):
     return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
 
 
-checks = [("pair_low pair_high", "xm1", "xm2")] + matched
-for row_names, first, second in checks:
-    a, b = centroid([first], row_names.split()), centroid([second], row_names.split())
+for row_names, first, second in matched:
+    a, b = centroid([first], row_names), centroid([second], row_names)
     if abs(a[0] - b[0]) > 1e-6 or abs(a[1] - b[1]) > 1e-6:
         fail(SCRIPT, "%s centroid (%.3f, %.3f) um differs from %s centroid (%.3f, %.3f) um"
              % ((first,) + a + (second,) + b))
