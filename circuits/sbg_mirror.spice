@@ -13,6 +13,7 @@ xmc IBN VG VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 * It damps the ring after the kick lets go, which otherwise falls back below the release point.
 xcc VG VDD cap_cmim w=25.8u l=25.8u
 
-* estimated wire load, ideal
-cwibn IBN VDD 5f
+* end dummies, off
+xmdl VDD VDD VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+xmdr VDD VDD VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 .ends

@@ -9,9 +9,6 @@ xmo2 IOUT2 VG VDD VDD sg13_lv_pmos w=15.1u l=2u ng=1
 xmo3 IOUT3 VG VDD VDD sg13_lv_pmos w=15.1u l=2u ng=1
 
 * end dummies, off
-xmdl VDD VDD VDD VDD sg13_lv_pmos w=15.1u l=2u ng=1
-xmdr VDD VDD VDD VDD sg13_lv_pmos w=15.1u l=2u ng=1
-
-* estimated wire load, ideal
-cwvg VG VDD 10f
+xmdl VDD VDD VDD VDD sg13_lv_pmos w=7.55u l=2u ng=1
+xmdr VDD VDD VDD VDD sg13_lv_pmos w=7.55u l=2u ng=1
 .ends
