@@ -59,6 +59,9 @@ xrr29 rr_29 rr_30 VSS rppd w=1u l=26.2u
 xrr30 rr_30 rr_31 VSS rppd w=1u l=26.2u
 xrr31 rr_31 rr_32 VSS rppd w=1u l=26.2u
 xrr32 rr_32 VSS VSS rppd w=1u l=26.2u
+* end dummies, off
+xrrd1 VSS VSS VSS rppd w=1u l=26.2u
+xrrd2 VSS VSS VSS rppd w=1u l=26.2u
 
 * comparator of the tap against VA
 * 16 um2 a device holds the offset near 1.5 mV sigma, 0.25 % of the release point
@@ -66,6 +69,11 @@ xcn1 cm tap ctail VSS sg13_lv_nmos w=4u l=4u ng=1
 xcn2 sense VA ctail VSS sg13_lv_nmos w=4u l=4u ng=1
 xcp1 cm cm VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 xcp2 sense cm VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+* end dummies, off
+xcnd1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xcnd2 VSS VSS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xcpd1 VDD VDD VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+xcpd2 VDD VDD VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 
 * park the load off in power-down, to cut its leakage at the fast corner
 xcmr cm pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -129,6 +137,11 @@ xrk23 rk_23 rk_24 VSS rppd w=1u l=104.8u
 xrk24 rk_24 rk_25 VSS rppd w=1u l=104.8u
 xrk25 rk_25 rk_26 VSS rppd w=1u l=104.8u
 xrk26 rk_26 VSS VSS rppd w=1u l=104.8u
+* end dummies, off
+xrkd1 VSS VSS VSS rppd w=1u l=26.2u
+xrkd2 VSS VSS VSS rppd w=1u l=26.2u
+xrkd3 VSS VSS VSS rppd w=1u l=104.8u
+xrkd4 VSS VSS VSS rppd w=1u l=104.8u
 
 * pre-pull
 * At each wake xpre shorts the 18 long segments, for 7 to 14 uA, until the units are about
@@ -148,13 +161,4 @@ xvip pre_g det VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xvin pre_g det VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpre pre_tap pre_g VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wire loads, ideal
-cwpdb pdb VSS 3f
-cwpdi pdi VSS 3f
-cwsense sense VSS 3f
-cwkick kick_g VSS 3f
-cwdet det VSS 3f
-cwpre pre_g VSS 3f
-cwtap tap VSS 5f
-cwsrep srep VSS 5f
 .ends
