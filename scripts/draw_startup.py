@@ -18,17 +18,17 @@ def fail(message):
 
 print(f"{SCRIPT}: reading {schematic_path}, writing {gds_path}")
 
-# MOS rows, left to right, as (instance, kind, finger w, l, drain, gate, source)
+# MOS rows, left to right, as (instance, kind, finger w, l, left strip, gate, right strip)
 # Each finger is its own PCell, and a device drawn in several fingers repeats its name.
-# Dummies carry every terminal on their rail.
+# Dummies carry every terminal on their rail. The rows end at the Metal4 columns on the
+# right, so the comparator, its second stage and the kick sit at the right-hand ends.
 # A tap sits at least every 40 um, so that no Activ is more than 20 um from one (LU.a, LU.b).
 TAP = "tap"
 keep_row = [TAP]
-for n in range(1, 9):
-    keep_row.append(("xkeep%d" % n, "nmos", 0.15, 15.0,
-                     "sense" if n == 1 else "keep_%d" % (n - 1), "pdk",
-                     "VSS" if n == 8 else "keep_%d" % n))
-    if n % 2 == 0:
+for n in range(8, 0, -1):
+    keep_row.append(("xkeep%d" % n, "nmos", 0.15, 15.0, "VSS" if n == 8 else "keep_%d" % n,
+                     "pdk", "sense" if n == 1 else "keep_%d" % (n - 1)))
+    if n % 2 == 1:
         keep_row.append(TAP)
 
 comparator_pair = [
@@ -39,31 +39,31 @@ comparator_pair = [
     ("xcn1", "nmos", 2.0, 4.0, "cm", "tap", "ctail"),
     ("xcnd2", "nmos", 2.0, 4.0, "VSS", "VSS", "VSS"),
 ]
-nmos_row = [
-    TAP,
+nmos_row = [TAP]
+for n in range(4, 0, -1):
+    nmos_row.append(("xvp%d" % n, "nmos", 0.15, 15.0, "VSS" if n == 4 else "dp_%d" % (n + 1),
+                     "pdk", "det" if n == 1 else "dp_%d" % n))
+    if n % 2 == 1:
+        nmos_row.append(TAP)
+nmos_row += [
     ("xinv1n", "nmos", 0.3, 0.13, "pdb", "PD", "VSS"),
     ("xinv2n", "nmos", 0.3, 0.13, "pdi", "pdb", "VSS"),
     ("xinv3n", "nmos", 0.3, 0.13, "pdk", "pdi", "VSS"),
     ("xpdi", "nmos", 1.0, 0.13, "IBN", "pdi", "VSS"),
-    ("xrst", "nmos", 0.5, 0.13, "sense", "pdi", "VSS"),
-    ("xgr", "nmos", 0.5, 0.13, "kick_g", "pdi", "VSS"),
     ("xvr", "nmos", 0.5, 0.13, "det", "pdi", "VSS"),
+    ("xvin", "nmos", 0.3, 0.13, "pre_g", "det", "VSS"),
+    ("xpre", "nmos", 1.0, 0.13, "pre_tap", "pre_g", "VSS"),
     TAP,
 ] + comparator_pair + [
     TAP,
     ("xct", "nmos", 4.0, 2.0, "ctail", "IBN", "VSS"),
+    ("xrst", "nmos", 0.5, 0.13, "sense", "pdi", "VSS"),
     ("xgn", "nmos", 2.0, 1.0, "kick_g", "IBN", "VSS"),
+    ("xgr", "nmos", 0.5, 0.13, "kick_g", "pdi", "VSS"),
     ("xkick", "nmos", 1.0, 0.5, "VG", "kick_g", "kick_s"),
     ("xken", "nmos", 1.0, 0.5, "kick_s", "pdb", "kick_r"),
-    ("xvin", "nmos", 0.3, 0.13, "pre_g", "det", "VSS"),
-    ("xpre", "nmos", 1.0, 0.13, "pre_tap", "pre_g", "VSS"),
     TAP,
 ]
-for n in range(1, 5):
-    nmos_row.append(("xvp%d" % n, "nmos", 0.15, 15.0, "det" if n == 1 else "dp_%d" % n, "pdk",
-                     "VSS" if n == 4 else "dp_%d" % (n + 1)))
-    if n % 2 == 0:
-        nmos_row.append(TAP)
 
 load_pair = [
     ("xcpd1", "pmos", 2.0, 4.0, "VDD", "VDD", "VDD"),
@@ -79,23 +79,33 @@ pmos_row = [
     ("xinv2p", "pmos", 0.6, 0.13, "pdi", "pdb", "VDD"),
     ("xinv3p", "pmos", 0.15, 1.0, "pdk", "pdi", "VDD"),
     ("xpug", "pmos", 2.0, 0.13, "VG", "pdb", "VDD"),
-    ("xcmr", "pmos", 0.5, 0.13, "cm", "pdb", "VDD"),
-    ("xgs", "pmos", 1.0, 0.13, "gate_s", "pdi", "VDD"),
-    ("xgp", "pmos", 1.0, 0.5, "kick_g", "sense", "gate_s"),
-    TAP,
-] + load_pair + [TAP] + [("xms", "pmos", 4.0, 4.0, "srep", "VG", "VDD")] * 4 + [
     ("xvd", "pmos", 4.0, 0.5, "det", "VG", "VDD"),
     ("xvip", "pmos", 0.3, 0.13, "pre_g", "det", "VDD"),
+    ("xcmr", "pmos", 0.5, 0.13, "cm", "pdb", "VDD"),
+    TAP,
+] + load_pair + [TAP] + [("xms", "pmos", 4.0, 4.0, "srep", "VG", "VDD")] * 4 + [
+    ("xgs", "pmos", 1.0, 0.13, "gate_s", "pdi", "VDD"),
+    ("xgp", "pmos", 1.0, 0.5, "kick_g", "sense", "gate_s"),
     TAP,
 ]
 
 # Resistor rows, as (instance, l) in row order, None for an end dummy
-replica_row = ([None] + [("xrr%d" % n, 26.2) for n in range(1, 8)]
-               + [("xrr8a", 13.1), ("xrr8b", 13.1)]
-               + [("xrr%d" % n, 26.2) for n in range(9, 33)] + [None])
+# The replica runs from VSS on the left to srep on the right, so that srep and the tap
+# come out next to the Metal4 columns.
+replica_chain = ([("xrr%d" % n, 26.2) for n in range(1, 8)] + [("xrr8a", 13.1), ("xrr8b", 13.1)]
+                 + [("xrr%d" % n, 26.2) for n in range(9, 33)])
+replica_row = [None] + replica_chain[::-1] + [None]
 kick_short_row = [None] + [("xrk%d" % n, 26.2) for n in range(1, 9)] + [None]
 kick_long_row = [None] + [("xrk%d" % n, 104.8) for n in range(9, 27)] + [None]
 dummy_length = {"replica": 26.2, "kick_short": 26.2, "kick_long": 104.8}
+chain_start = {"replica": "bottom", "kick_short": "top", "kick_long": "bottom"}
+
+
+def strap_end(row_name, k):
+    """The end at which segment k of a row meets segment k + 1."""
+    flips = k if chain_start[row_name] == "bottom" else k - 1
+    return "top" if flips % 2 else "bottom"
+
 
 # Read the schematic's devices
 devices = {}
@@ -156,8 +166,8 @@ if len(full) != 31 or len(halves) != 2:
     fail(f"the replica row has {len(full)} full segments and {len(halves)} halves, not 31 and 2")
 if halves[1] != halves[0] + 1:
     fail("the tap's two halves are not next to each other in the replica row")
-if halves[0] % 2:
-    fail("the tap's halves must meet at their tops, so the first half needs an even position")
+if strap_end("replica", halves[0]) != "top":
+    fail("the tap's halves must meet at their tops, in the middle of the row")
 short = [item for item in kick_short_row[1:-1] if item[1] == 26.2]
 long = [item for item in kick_long_row[1:-1] if item[1] == 104.8]
 if len(short) != 8 or len(long) != 18:
@@ -188,16 +198,19 @@ print(f"{SCRIPT}: map checked, {len(mos)} MOS in {sum(e['fingers'] for e in draw
       f"fingers, replica 31 + 2 halves at positions {halves[0]} and {halves[1]}, "
       f"kick 8 + 18, 6 resistor dummies, pair centroids shared")
 
+
 drawing = Drawing("sbg_startup")
 box = drawing.box
 via = drawing.via
 
 # Grid of the wiring
-# Every net has one Metal3 track in the channel below its row. Drains and sources
-# drop to it in Metal2, gates in Metal4, and nets of several rows meet on Metal4 columns.
-track_pitch = 0.6
+# Every net has one Metal3 track in its row's channel. Drains and sources reach it in Metal2,
+# gates in Metal4, and nets of several channels meet on Metal4 columns at the right.
+# The NMOS and PMOS rows face each other across one channel, which keeps the
+# comparator's and the second stage's nets short.
+track_pitch = 0.9
 track_width = 0.3
-column_pitch = 0.8
+column_pitch = 1.5
 device_gap = 1.0
 terminals = {}
 
@@ -210,29 +223,39 @@ def add_terminal(channel, net, layer, x, y):
     terminals.setdefault(channel, []).append((net, layer, x, y))
 
 
-def draw_mos(channel, item, x, y):
-    """One finger with its Activ's lower left corner at (x, y); returns its width."""
-    name, kind, w, l, drain, gate, source = item
+def finger_width(item):
+    return item[3] + (0.74 if item[2] < 0.3 else 0.68)
+
+
+def row_width(row):
+    widths = [1.0 if item == TAP else finger_width(item) for item in row]
+    return sum(widths) + device_gap * (len(widths) - 1)
+
+
+def draw_mos(channel, item, x, y, gate_up):
+    """One finger with its Activ's lower left corner at (x, y)."""
+    name, kind, w, l, left, gate, right = item
     narrow = w < 0.3
     height = 0.3 if narrow else w
     drawing.place(drawing.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=1), x, y)
     gate_x1 = x + (0.37 if narrow else 0.34)
-    right = x + l + (0.59 if narrow else 0.53)
 
-    # Take drain and source down in Metal2 from mid-strip
-    for net, strip_x in ((drain, x + 0.15), (source, right)):
+    # Widen each strip at mid-height for its Via1
+    for net, strip_x in ((left, x + 0.15), (right, x + l + (0.59 if narrow else 0.53))):
         box("Metal1", strip_x - 0.15, y + height / 2 - 0.155, strip_x + 0.15, y + height / 2 + 0.155)
         cut("Via1", strip_x, y + height / 2)
         add_terminal(channel, net, "Metal2", strip_x, y + height / 2)
 
-    # Contact the gate above the Activ and take it down in Metal4
+    # Contact the gate on the side away from the channel
     # A gate under 0.3 um gets a poly head, so that the contact keeps its poly enclosure.
-    xc, yc = drawing.gate_contact(gate_x1, gate_x1 + l, y + height)
+    edge = y + height if gate_up else y
+    xc, yc = drawing.gate_contact(gate_x1, gate_x1 + l, edge, up=gate_up)
     if l < 0.3:
         box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
-    via(xc, yc + 0.3, "Metal1", "Metal4")
-    add_terminal(channel, gate, "Metal4", xc, yc + 0.3)
-    return (l + 0.74 if narrow else l + 0.68), y + height + 1.2
+    pad_y = yc + 0.3 if gate_up else yc - 0.3
+    via(xc, pad_y, "Metal1", "Metal4")
+    add_terminal(channel, gate, "Metal4", xc, pad_y)
+    return finger_width(item), height
 
 
 def draw_tap(channel, kind, net, x, y):
@@ -242,26 +265,24 @@ def draw_tap(channel, kind, net, x, y):
     return 1.0
 
 
-def draw_mos_row(channel, row, tap_kind, tap_net, x, y):
-    """A row of fingers and taps; returns its right edge and its top."""
-    cursor, top = x, y
+def draw_mos_row(channel, row, tap_kind, tap_net, right_edge, y, gate_up):
+    """A row of fingers and taps ending at right_edge; returns its tallest finger."""
+    cursor, tallest = right_edge - row_width(row), 0.3
     for item in row:
         if item == TAP:
             cursor += draw_tap(channel, tap_kind, tap_net, cursor, y) + device_gap
             continue
-        width, height = draw_mos(channel, item, cursor, y)
+        width, height = draw_mos(channel, item, cursor, y, gate_up)
         cursor += width + device_gap
-        top = max(top, height)
-    return cursor - device_gap, top
+        tallest = max(tallest, height)
+    return tallest
 
 
 segment_pitch = 2.0
 
 
-def draw_resistor_row(channel, row_name, row, start_net, end_net, start_end, x, y):
-    """A chain of rppd segments, strapped at alternating ends, with a dummy at each end.
-
-    Returns the row's right edge and the x of each site."""
+def draw_resistor_row(channel, row_name, row, start_net, end_net, x, y):
+    """A chain of rppd segments, strapped at alternating ends, with a dummy at each end."""
     sites = [x + k * segment_pitch for k in range(len(row))]
     lengths = [dummy_length[row_name] if item is None else item[1] for item in row]
     for site, length in zip(sites, lengths):
@@ -278,123 +299,157 @@ def draw_resistor_row(channel, row_name, row, start_net, end_net, start_end, x, 
             terminal_y(k, "top") + 0.145)
         add_terminal(channel, "VSS", "Metal2", sites[k] + 0.5, terminal_y(k, "bottom"))
 
-    # Strap the chain at alternating ends
-    end = start_end
+    # Strap the chain at alternating ends, and take the tap from between its halves
+    end = chain_start[row_name]
     cut("Via1", sites[1] + 0.5, terminal_y(1, end))
     add_terminal(channel, start_net, "Metal2", sites[1] + 0.5, terminal_y(1, end))
     for k in range(1, len(row) - 2):
-        end = "top" if end == "bottom" else "bottom"
+        end = strap_end(row_name, k)
         if terminal_y(k, end) != terminal_y(k + 1, end):
             fail(f"the strap from {row[k][0]} to {row[k + 1][0]} joins ends at different heights")
         level = terminal_y(k, end)
         box("Metal1", sites[k] + 0.02, level - 0.15, sites[k + 1] + 0.98, level + 0.15)
-        if row[k][0] == "xrr8a":
+        if row[k][1] == row[k + 1][1] == 13.1:
             cut("Via1", sites[k] + 1.5, level)
             add_terminal(channel, "tap", "Metal2", sites[k] + 1.5, level)
-    end = "top" if end == "bottom" else "bottom"
     last = len(row) - 2
+    end = strap_end(row_name, last)
     cut("Via1", sites[last] + 0.5, terminal_y(last, end))
     add_terminal(channel, end_net, "Metal2", sites[last] + 0.5, terminal_y(last, end))
-    return sites[-1] + 1.2, sites
+    return sites[-1] + 1.2
 
 
-def channel_tracks(channel, top):
-    """Assign one track to each net of a channel, from the top down."""
+def net_count(rows, extra):
+    nets = set(extra)
+    for row in rows:
+        for item in row:
+            if item != TAP:
+                nets.update(item[4:])
+    return len(nets)
+
+
+def span(count):
+    return (count - 1) * track_pitch
+
+
+# Place the long kick row at the left, its channel below the whole cell
+long_right = draw_resistor_row("long", "kick_long", kick_long_row, "pre_tap", "VSS", 0.0, 0.0)
+draw_tap("long", "ptap1", "VSS", long_right + 1.0, 0.0)
+
+# Stack the MOS rows and the band of short resistors to its right, all ending at one edge
+column_x = long_right + 4.0
+right_edge = column_x + max(row_width(keep_row), row_width(nmos_row), row_width(pmos_row),
+                            2.0 + 2.0 * len(kick_short_row) + 4.0 + 2.0 * len(replica_row))
+channel_top = {"long": -1.2}
+keep_y = 1.0 + span(net_count([keep_row], ["VSS"])) + 1.5
+channel_top["keep"] = keep_y - 1.0
+draw_mos_row("keep", keep_row, "ptap1", "VSS", right_edge, keep_y, gate_up=True)
+
+nmos_y = keep_y + 0.3 + 1.2 + 1.0 + 1.2
+nmos_height = draw_mos_row("main", nmos_row, "ptap1", "VSS", right_edge, nmos_y, gate_up=False)
+main_count = net_count([nmos_row, pmos_row], ["VSS", "VDD"])
+pmos_y = nmos_y + nmos_height + 1.0 + span(main_count) + 1.0
+channel_top["main"] = pmos_y - 1.0
+pmos_height = draw_mos_row("main", pmos_row, "ntap1", "VDD", right_edge, pmos_y, gate_up=True)
+box("NWell", right_edge - row_width(pmos_row) - 0.8, pmos_y - 0.8, right_edge + 0.8,
+    pmos_y + pmos_height + 0.9)
+
+band_y = pmos_y + pmos_height + 1.2 + 1.0 + span(5) + 1.5 + 0.43
+channel_top["band"] = band_y - 1.43
+replica_x = right_edge - 2.0 * len(replica_row) + 0.8
+short_x = replica_x - 4.0 - 2.0 * len(kick_short_row)
+draw_resistor_row("band", "replica", replica_row, "VSS", "srep", replica_x, band_y)
+draw_resistor_row("band", "kick_short", kick_short_row, "kick_r", "pre_tap", short_x, band_y)
+draw_tap("band", "ptap1", "VSS", short_x - 2.0, band_y)
+
+# Lay each channel's tracks from its top down, in order of first use
+# In the main channel a run from below must end under any run from above at the same x,
+# so those nets are ordered first, and nets of the NMOS row alone go to the bottom.
+clearance = {"Metal2": 0.45, "Metal4": 0.51}
+
+
+def order_tracks(channel, middle):
     nets = []
     for net, *_ in terminals[channel]:
         if net not in nets:
             nets.append(net)
-    return {net: top - index * track_pitch for index, net in enumerate(nets)}
+    below = {net: set() for net in nets}
+    for net_up, layer_up, x_up, y_up in terminals[channel]:
+        for net_down, layer_down, x_down, y_down in terminals[channel]:
+            if (layer_up == layer_down and net_up != net_down and y_up < middle < y_down
+                    and abs(x_up - x_down) < clearance[layer_up]):
+                below[net_down].add(net_up)
+    sides = {net: {y < middle for name, _, _, y in terminals[channel] if name == net}
+             for net in nets}
+    rank = {net: (0 if sides[net] == {True} else 2 if sides[net] == {False} else 1,
+                  nets.index(net)) for net in nets}
+    ordered = []
+    while below:
+        ready = [net for net, lower in below.items() if not lower - set(ordered)]
+        if not ready:
+            fail(f"the runs in the {channel} channel cross in a loop: {sorted(below)}")
+        pick = max(ready, key=lambda net: (-rank[net][0], -rank[net][1]))
+        ordered.append(pick)
+        del below[pick]
+    return ordered[::-1]
 
 
-def channel_height(count):
-    return 1.0 + (count - 1) * track_pitch + 0.5
-
-
-def net_count(row, extra):
-    nets = set(extra)
-    for item in row:
-        if item != TAP:
-            nets.update(item[4:])
-    return len(nets)
-
-
-# Place the long kick row at the left, its channel below the whole cell
-long_x, long_y = 0.0, 0.0
-long_right, _ = draw_resistor_row("long", "kick_long", kick_long_row, "pre_tap", "VSS", "bottom",
-                                  long_x, long_y)
-
-# Stack the MOS rows and the short resistor rows to its right
-column_x = long_right + 4.0
-keep_y = channel_height(net_count(keep_row, ["VSS"]))
-keep_right, keep_top = draw_mos_row("keep", keep_row, "ptap1", "VSS", column_x, keep_y)
-
-nmos_y = keep_top + 1.0 + channel_height(net_count(nmos_row, ["VSS"]))
-nmos_right, nmos_top = draw_mos_row("nmos", nmos_row, "ptap1", "VSS", column_x, nmos_y)
-
-pmos_y = nmos_top + 1.0 + channel_height(net_count(pmos_row, ["VDD"]))
-pmos_right, pmos_top = draw_mos_row("pmos", pmos_row, "ntap1", "VDD", column_x, pmos_y)
-box("NWell", column_x - 0.8, pmos_y - 0.8, pmos_right + 0.8, pmos_top - 0.3)
-
-band_y = pmos_top + 1.0 + channel_height(6) + 0.43
-band_x = column_x + 2.0
-draw_tap("band", "ptap1", "VSS", column_x, band_y)
-replica_right, _ = draw_resistor_row("band", "replica", replica_row, "srep", "VSS", "top",
-                                     band_x, band_y)
-short_x = replica_right + 4.0
-short_right, _ = draw_resistor_row("band", "kick_short", kick_short_row, "kick_r", "pre_tap",
-                                   "top", short_x, band_y)
-draw_tap("band", "ptap1", "VSS", short_right + 1.0, band_y)
-draw_tap("long", "ptap1", "VSS", long_right + 1.0, long_y)
-
-# Lay the tracks of each channel just below its row
-channel_top = {"long": long_y - 1.2, "keep": keep_y - 1.0, "nmos": nmos_y - 1.0,
-               "pmos": pmos_y - 1.0, "band": band_y - 1.43}
-tracks = {channel: channel_tracks(channel, top) for channel, top in channel_top.items()}
-rows_of = {}
+tracks = {}
+for channel, top in channel_top.items():
+    middle = (nmos_y + pmos_y) / 2 if channel == "main" else top + 100.0
+    nets = order_tracks(channel, middle)
+    tracks[channel] = {net: top - index * track_pitch for index, net in enumerate(nets)}
+if min(tracks["main"].values()) < nmos_y + nmos_height + 0.9:
+    fail("the main channel runs into the NMOS row")
+channels_of = {}
 for channel, assigned in tracks.items():
     for net in assigned:
-        rows_of.setdefault(net, []).append(channel)
-shared = sorted(net for net, channels in rows_of.items() if len(channels) > 1)
-right_edge = max(keep_right, nmos_right, pmos_right, short_right + 2.0)
+        channels_of.setdefault(net, []).append(channel)
+shared = sorted(net for net, channels in channels_of.items() if len(channels) > 1)
 column_of = {net: right_edge + 2.0 + index * column_pitch for index, net in enumerate(shared)}
+
 for channel, assigned in tracks.items():
     for net, track_y in assigned.items():
         xs = [x for name, _, x, _ in terminals[channel] if name == net]
         if net in column_of:
             xs.append(column_of[net])
+            cut("Via3", column_of[net], track_y)
         box("Metal3", min(xs) - 0.25, track_y - track_width / 2, max(xs) + 0.25,
             track_y + track_width / 2)
-        if net in column_of:
-            cut("Via3", column_of[net], track_y)
 
-    # Drop every terminal to its track
+    # Run every terminal to its track
     for net, layer, x, y in terminals[channel]:
         track_y = assigned[net]
+        low, high = min(y, track_y), max(y, track_y)
         if layer == "Metal2":
-            box("Metal2", x - 0.12, track_y - 0.145, x + 0.12, y + 0.145)
+            box("Metal2", x - 0.12, low - 0.145, x + 0.12, high + 0.145)
             cut("Via2", x, track_y)
         else:
-            box("Metal4", x - 0.15, track_y - 0.15, x + 0.15, y)
+            box("Metal4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
             cut("Via3", x, track_y)
 
-# Run the shared nets up their Metal4 columns
+# Run the shared nets along their Metal4 columns
 for net, x in column_of.items():
-    levels = [tracks[channel][net] for channel in rows_of[net]]
+    levels = [tracks[channel][net] for channel in channels_of[net]]
     box("Metal4", x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
 
 # Label the ports and the probed nets on their tracks
 for net in ("PD", "VG", "VA", "IBN", "VDD", "VSS", "kick_g", "sense", "tap"):
-    channel = rows_of[net][0]
+    channel = channels_of[net][0]
     x = min(x for name, _, x, _ in terminals[channel] if name == net)
     drawing.label("Metal3", net, x, tracks[channel][net])
 
-# Check the wiring grid before writing
+# Check the wiring before writing
+# Drops of one layer in one channel overlap where they meet the tracks, so any two of
+# different nets need a full wire and space between them.
 for channel, assigned in tracks.items():
-    xs = sorted((x, layer, net) for net, layer, x, _ in terminals[channel])
-    for (x1, layer1, net1), (x2, layer2, net2) in zip(xs, xs[1:]):
-        if layer1 == layer2 and net1 != net2 and x2 - x1 < 0.45:
-            fail(f"{layer1} drops of {net1} and {net2} in the {channel} channel are "
-                 f"{x2 - x1:.2f} um apart")
+    runs = [(layer, x, min(y, assigned[net]) - 0.15, max(y, assigned[net]) + 0.15, net)
+            for net, layer, x, y in terminals[channel]]
+    for index, (layer1, x1, low1, high1, net1) in enumerate(runs):
+        for layer2, x2, low2, high2, net2 in runs[index + 1:]:
+            if (layer1 == layer2 and net1 != net2 and abs(x1 - x2) < clearance[layer1]
+                    and low1 < high2 + 0.21 and low2 < high1 + 0.21):
+                fail(f"{layer1} runs of {net1} and {net2} in the {channel} channel "
+                     f"meet at x = {x1:.2f} um")
 
 drawing.write(gds_path)
