@@ -8,8 +8,7 @@ xinv1p pdb PD VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
 xinv1n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xinv2p pdi pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xinv2n pdi pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* pdk only gates the keep, so a small inverter serves. It carries no wire-load estimate,
-* because with 5 fF there ngspice stopped on "timestep too small" in some wakes.
+* pdk only gates the keep and the pre-pull's pull-down, so a small inverter serves.
 xinv3p pdk pdi VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 xinv3n pdk pdi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
