@@ -32,6 +32,9 @@ build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
 build/gds/sbg_%.gds: scripts/draw_%.py scripts/sbg_draw.py
 	$(KLAYOUT) -zz -rd out=$@ -r $<
 
+# The start-up script checks its rows against the schematic
+build/gds/sbg_startup.gds: circuits/sbg_startup.spice
+
 # Render the drawn core for the docs
 figures: doc/sbg_core.png
 

@@ -173,8 +173,11 @@ long = [item for item in kick_long_row[1:-1] if item[1] == 104.8]
 if len(short) != 8 or len(long) != 18:
     fail(f"the kick has {len(short)} short and {len(long)} long segments, not 8 and 18")
 dummies = {name for name, device in resistors.items() if set(device["nodes"]) == {"VSS"}}
-if len(dummies) != 6:
-    fail(f"the schematic has {len(dummies)} resistor dummies, the rows draw 6")
+drawn_dummies = sorted(dummy_length[name] for name in rows for _ in range(2))
+schematic_dummies = sorted(resistors[name]["l"] for name in dummies)
+if drawn_dummies != schematic_dummies:
+    fail(f"the schematic's resistor dummies are {schematic_dummies} um long, "
+         f"the rows draw {drawn_dummies}")
 for name in resistors:
     if name not in placed and name not in dummies:
         fail(f"{name} is in the schematic but not drawn")
@@ -361,6 +364,7 @@ short_x = replica_x - 4.0 - 2.0 * len(kick_short_row)
 draw_resistor_row("band", "replica", replica_row, "VSS", "srep", replica_x, band_y)
 draw_resistor_row("band", "kick_short", kick_short_row, "kick_r", "pre_tap", short_x, band_y)
 draw_tap("band", "ptap1", "VSS", short_x - 2.0, band_y)
+draw_tap("band", "ptap1", "VSS", right_edge + 1.0, band_y)
 
 # Lay each channel's tracks from its top down, in order of first use
 # In the main channel a run from below must end under any run from above at the same x,
