@@ -73,6 +73,8 @@ load_pair = [
     ("xcp1", "pmos", 2.0, 4.0, "cm", "cm", "VDD"),
     ("xcpd2", "pmos", 2.0, 4.0, "VDD", "VDD", "VDD"),
 ]
+# The copy's fingers are 8 um wide, as MA's are. In 4 um fingers it carried 2.3 % more
+# current against MA than in the schematic, which moved the kick's release 1.5 points down.
 pmos_row = [
     TAP,
     ("xinv1p", "pmos", 0.15, 8.0, "pdb", "PD", "VDD"),
@@ -83,7 +85,8 @@ pmos_row = [
     ("xvip", "pmos", 0.3, 0.13, "pre_g", "det", "VDD"),
     ("xcmr", "pmos", 0.5, 0.13, "cm", "pdb", "VDD"),
     TAP,
-] + load_pair + [TAP] + [("xms", "pmos", 4.0, 4.0, "srep", "VG", "VDD")] * 4 + [
+] + load_pair + [TAP] + [("xms", "pmos", 8.0, 4.0, "srep", "VG", "VDD")] * 2 + [
+    TAP,
     ("xgs", "pmos", 1.0, 0.13, "gate_s", "pdi", "VDD"),
     ("xgp", "pmos", 1.0, 0.5, "kick_g", "sense", "gate_s"),
     TAP,
@@ -422,15 +425,22 @@ for channel, assigned in tracks.items():
             track_y + track_width / 2)
 
     # Run every terminal to its track
+    # Two gate drops of one net that land closer than a via space share the first one's Via3.
+    landed = {}
     for net, layer, x, y in terminals[channel]:
         track_y = assigned[net]
         low, high = min(y, track_y), max(y, track_y)
         if layer == "Metal2":
             box("Metal2", x - 0.12, low - 0.145, x + 0.12, high + 0.145)
             cut("Via2", x, track_y)
-        else:
-            box("Metal4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
-            cut("Via3", x, track_y)
+            continue
+        box("Metal4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+        near = [other for other in landed.get(track_y, []) if abs(other - x) < 0.41]
+        if near:
+            box("Metal4", min(near[0], x) - 0.15, track_y - 0.15, max(near[0], x) + 0.15, track_y + 0.15)
+            continue
+        cut("Via3", x, track_y)
+        landed.setdefault(track_y, []).append(x)
 
 # Run the shared nets along their Metal4 columns
 for net, x in column_of.items():
