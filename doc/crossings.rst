@@ -3,22 +3,25 @@ Crossing runs
 
 The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and
 high supply. The runs below take the other pairings that the specification's ranges
-allow, outside CI, on the extracted core with the other four blocks of each block as
-schematics. ``make crossings`` and ``make crossings-hv`` first write
-``build/extracted/sbg_core.spice`` with ``signoff extract``, and ``scripts/crossing.tcl``
-writes each deck from the shared testbench, the block's include and the kit's corner
-sections. ``build/crossings/BLOCK/summary.txt`` keeps the printed figures.
+allow, outside CI. Every block that has a layout key in the block's configuration runs
+from its extraction, so the 1.2 V block runs on all five extractions and the variant on
+the extracted core with its other four blocks as schematics. ``make crossings`` and
+``make crossings-hv`` first write ``build/extracted/`` with ``signoff extract``, and
+``scripts/crossing.tcl`` writes each deck from the shared testbench, the block's include
+and the kit's corner sections. It stops if a drawn block's extraction is missing, and
+names the extracted blocks in every result line. ``build/crossings/BLOCK/summary.txt``
+keeps the printed figures.
 
 1.2 V block
 -----------
 
-The runs were first made by ``make crossings`` on the tree of commit 2b3ef62 and repeated
-on that of commit 4a70ee6 with the same figures. The table gives the runs on the tree of
-commit 05678fa, after the drift trim and the pre-pull, where all 41 ran to their end in
-12 min 29 s beside other jobs. The wake-up figures now include the peak output current
-over its final value. The only figure outside a limit of the specification or of an own
-row is the peak of 1.55 at ff_cold, which the wakeup_peak row (1.5) holds at the locked
-corners alone.
+The runs were first made by ``make crossings`` on the tree of commit 2b3ef62, and again on
+those of commits 4a70ee6 and 05678fa with the four other blocks as schematics. The table
+gives the runs on the circuits and testbenches of commit c064a42, with all five blocks
+extracted, where all 41 ran to their end in 15 min beside a ``.ci/run``. No figure is
+outside a limit of the specification or of an own row. The peak over the final current
+at ff_cold is 1.495, just under the 1.5 that the wakeup_peak row holds at the locked
+corners (1.55 on the tree of 05678fa).
 
 .. list-table::
    :header-rows: 1
@@ -36,56 +39,54 @@ corners alone.
      - 0 C
      - 1.32 V
      - wakeup, startup, loop
-     - 9.23 uA, wake-up 0.48 us, peak 1.55; start-up 9.23 uA; phase margin 62.4 deg at 2.26 MHz
+     - 9.14 uA, wake-up 0.55 us, peak 1.495; start-up 9.14 uA; phase margin 61.5 deg at 2.21 MHz
    * - ss_hot
      - ss
      - best case
      - 85 C
      - 1.08 V
      - wakeup, startup, loop
-     - 11.16 uA, wake-up 0.68 us, peak 1.03; start-up 11.16 uA; phase margin 71.1 deg at 1.44 MHz
+     - 11.06 uA, wake-up 0.61 us, peak 1.05; start-up 11.06 uA; phase margin 70.4 deg at 1.41 MHz
    * - ff_hot_low
      - ff
      - best case
      - 85 C
      - 1.08 V
      - wakeup, startup
-     - 11.22 uA, wake-up 0.60 us, peak 1.04; start-up 11.22 uA
+     - 11.11 uA, wake-up 0.52 us, peak 1.07; start-up 11.11 uA
    * - pd_low_ctl
      - ff
      - best case
      - 85 C
      - 1.32 V (1.08 V)
      - pdcur
-     - 77.0 nA against 100 nA
+     - 63.7 nA against 100 nA
    * - load_035
      - tt
      - typical
      - 27 C
      - 1.2 V
      - wakeup, load diode 4/1 um (0.35 V at 10 uA)
-     - 10.13 uA, wake-up 0.48 us, peak 1.27
+     - 10.03 uA, wake-up 0.49 us, peak 1.27
    * - load_075
      - tt
      - typical
      - 27 C
      - 1.2 V
      - wakeup, load diode 0.8/4 um (0.76 V at 10 uA)
-     - 9.95 uA, wake-up 0.49 us, peak 1.25
+     - 9.85 uA, wake-up 0.50 us, peak 1.26
    * - ss_cold_mismatch
      - ss, mismatch models
      - worst case, mismatch models
      - 0 C
      - 1.08 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 9.01 to 9.51 uA, wake-up 0.63 us and peak 1.38 at the most
+     - every output of every seed 8.97 to 9.35 uA, wake-up 0.64 us and peak 1.41 at the most
 
-The phase margin at ff_cold is the lowest on record for this block, 62.4 deg against 66.5 deg at the
-worst locked corner, and still 12 deg above the 50 deg limit. On the circuits before the
-trim, with the schematic core, which has no wire loads on VA, VB and VC (``tclsh
-scripts/crossing.tcl -core circuits/sbg_core.spice`` at the same two pairings), the loop
-read 62.9 and 72.5 deg against 62.4 and 72.1 deg on the extracted core, so the extraction
-cost about 0.5 deg there. That comparison was not repeated.
+The phase margin at ff_cold is the lowest on record for this block, 61.5 deg against 66.1
+deg at the worst locked corner, and still 11 deg above the 50 deg limit. It was 62.4 deg
+with the four other blocks as schematics. The wake-up and start-up currents sit 1 % lower
+than on the tree of 05678fa, as at the locked corners (README.md).
 
 The release point of the kick over 0 and 85 C, with three-sigma shifts of the sense
 copy, comparator, OTA and MB, is a row of its own (release_low and release_high) and

@@ -326,3 +326,76 @@ The reviewer did not work the whole block's wake (peak, settling, a ring back ab
 detector's trip), the phase margin, the start-up on a VDD ramp or the variant's changes,
 because it had no netlists. The rows named in the results of README.md cover those at the
 locked corners, and doc/crossings.rst at the crossings.
+
+Review of the layout plan of the other blocks
+---------------------------------------------
+
+The plan for drawing the mirror, the OTA, the start-up cell and the output bank, with one
+analog configuration for them, layout keys for all five blocks and the circuit faults
+planted again in both views, was reviewed before any of them was drawn. That review was
+made on the plan as a whole, by a reviewer with the specification, the plan, the kit
+notes, the new locked limits and the landed project, and the plan was fixed before the
+blocks were drawn to it. Its five cases and what now covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Testbenches that reach devices by name. The release and imbalanced-wake
+       testbenches shifted MB, the OTA's xm1, the copy xms and the comparator's xcn2 by
+       instance path, which an extraction renames and splits into fingers. Shifting one
+       finger passes on half the shift.
+     - high
+     - benches/shifted.tcl (a command testbench) finds every finger of each device by
+       its cell, model and nets in the netlists that signoff simulates, shifts each,
+       sums their currents, and stops when the count found differs from the drawn count
+       (2 for MA, MB, xm1, xms and xcn2; 1 in a schematic). The applied imbalance is the
+       own row imbalance_applied (at least 2.1 %).
+     - wakeup_imbalance, release_low, release_high and imbalance_applied on the five
+       extractions. The planted fault one_finger_shifted (only the first finger shifted)
+       is caught on imbalance_applied at 1.37 %, against 2.74 % with every finger
+   * - 17
+     - Crossing runs after drawing. scripts/crossing.tcl included the schematics of the
+       four blocks, which lose their wire loads when drawn.
+     - medium
+     - The crossing script takes every block with a layout key in the configuration from
+       its extraction in build/extracted/ (written by ``make extract``), stops if that
+       file is missing, and names the extracted blocks in every result line.
+     - ``make crossings`` on the five extractions, recorded in doc/crossings.rst
+   * - 18
+     - Faults in drawn blocks. The models configuration simulates the extraction
+       whatever LVS says, so a schematic-only patch moves nothing.
+     - medium
+     - swapped_sense_inputs and wide_output_units patch both the schematic and the layout
+       script and rebuild with ``make -B gds``. Both patches, applied to a copy of the
+       final tree, redrawn with ``make gds``, passed ``signoff run
+       signoff/sbg_blocks.toml --only lvs``.
+     - the faults check of signoff/skybiasgen.toml (iout_typ at 12.32 uA, model_iout_typ
+       at 10.96 uA)
+   * - 19
+     - Block rows that the layout can't move. Copy ratios and kick currents read the same
+       for any drawing that LVS accepts.
+     - medium
+     - Each block's row is a delay or margin (the OTA's phase margin into 2 pF, the
+       mirror gate's slew, the kick's release after the sense, the outputs' settling).
+       Each script checks its placement map, and the planted fault
+       outbank_row_off_centroid (the output row as 0 0 1 1 2 2 3 3) is caught by that
+       check.
+     - the four rows and the fault of signoff/sbg_blocks.toml
+   * - 20
+     - Top wire loads. Removing the top's estimates once the blocks were drawn would leave
+       VG, VA and VB as ideal wires until the top is drawn.
+     - low
+     - The top keeps its estimates between the blocks, resized from the floorplan in
+       doc/datasheet.md (17 fF on VG and VA, 8 fF on VB, 12 fF on IBN, 3 fF on PD).
+     - every row of signoff/skybiasgen.toml
+
+While drawing, the branch copy moved from four fingers of 4/4 um to two of 8/4 um to
+match MA's finger width (doc/failures.rst). The blocks, their ports and the plan's
+floorplans are otherwise as planned, so no further review was made.

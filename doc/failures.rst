@@ -354,3 +354,30 @@ OTA still drives VG down for 15 ns. A tighter OTA tail bound of 20 and 28 segmen
 limits that drive, gave 1.92 to 2.23 with 72 kick units, no better than the kick alone.
 The kept variant has 108 units (1.82 to 1.88). Its wakeup_peak row stays open in
 signoff/pending with these three attempts recorded as out of reach.
+
+Drawing the other blocks
+------------------------
+
+Branch copy in narrow fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up cell's branch copy (16/4 um) was first drawn in four fingers of 4/4 um, while
+MA is two fingers of 8/2 um. On the five extractions release_low fell to 54.7 % at
+ss_cold (``signoff sim signoff/skybiasgen.toml release``), 1.5 points below the schematic.
+A DC probe of the extracted devices at ss and 0 C put the copy at 0.5286 of MA's current
+against 0.5167 for the schematic's single devices, 2.3 % more, from the narrow fingers.
+In two fingers of 8/4 um the ratio is 0.5130, and the release window is 56.7 to 84.6 %
+at the corners. The row needed one more ntap between the comparator's load and the copy,
+so that no drop of one net meets another's in the channel, and two gate drops of one net
+that land closer than a via space now share one Via3 (V3.b). Covered by the release_low
+and release_high rows.
+
+Start-up cell wired on long tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the start-up cell ran each net on its own track out to a column at
+the far right, which put 60 to 140 fF on each net (109 fF on sense), and the whole
+block's wake-up peak at tt rose to 1.46 against 1.27 on the schematic. With the NMOS and
+PMOS rows facing one channel and every row ending at the shared columns, sense carries
+18 fF, kick_g 9 fF and VG 29 fF, and the peak with the start-up cell alone extracted is
+1.25 at tt (1.27 with all five blocks extracted). Covered by the wakeup_peak row.

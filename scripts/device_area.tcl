@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Device area of the undrawn blocks of either block
+# Device area of the variant's undrawn blocks
 
 # Read a SPICE size such as 16u or 0.15u in um
 proc um {value} {
@@ -10,9 +10,9 @@ proc um {value} {
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set suffix [expr {[lindex $argv 0] eq "skybiasgen_hv" ? "_hv" : ""}]
-if {[llength $argv] > 1 || [lindex $argv 0] ni {"" skybiasgen skybiasgen_hv}} {
-    puts stderr "usage: tclsh scripts/device_area.tcl ?skybiasgen|skybiasgen_hv?"
+set suffix _hv
+if {[llength $argv] > 1 || [lindex $argv 0] ni {"" skybiasgen_hv}} {
+    puts stderr "usage: tclsh scripts/device_area.tcl ?skybiasgen_hv?"
     exit 2
 }
 set total 0.0

@@ -253,11 +253,8 @@ def draw_mos(channel, item, x, y, gate_up):
         add_terminal(channel, net, "Metal2", strip_x, y + height / 2)
 
     # Contact the gate on the side away from the channel
-    # A gate under 0.3 um gets a poly head, so that the contact keeps its poly enclosure.
     edge = y + height if gate_up else y
     xc, yc = drawing.gate_contact(gate_x1, gate_x1 + l, edge, up=gate_up)
-    if l < 0.3:
-        box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
     pad_y = yc + 0.3 if gate_up else yc - 0.3
     via(xc, pad_y, "Metal1", "Metal4")
     add_terminal(channel, gate, "Metal4", xc, pad_y)

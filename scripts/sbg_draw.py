@@ -69,11 +69,14 @@ class Drawing:
         """Contact to a gate whose poly spans x1 to x2 and leaves the Activ at y_edge.
 
         The GatPoly runs on for 0.75 um, one 0.16 um Cont sits 0.42 um past the Activ,
-        under a 0.4 by 0.8 um Metal1 pad. Returns the pad's centre."""
+        under a 0.4 by 0.8 um Metal1 pad. A gate under 0.3 um gets a 0.3 um poly head, so
+        that the contact keeps its poly enclosure. Returns the pad's centre."""
         sign = 1 if up else -1
         xc = (x1 + x2) / 2
         self.box("GatPoly", x1, y_edge, x2, y_edge + sign * 0.75)
         yc = y_edge + sign * 0.5
+        if x2 - x1 < 0.3:
+            self.box("GatPoly", xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
         self.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
         self.box("Metal1", xc - 0.2, yc - 0.4 + sign * 0.1, xc + 0.2, yc + 0.4 + sign * 0.1)
         return xc, yc

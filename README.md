@@ -11,7 +11,7 @@ NMOS-input OTA forces the branch nodes VA and VB equal through a PMOS mirror, so
 branch carries dVBE/Ra plus VBE/Rb. Zero current is a second stable state, so a start-up
 cell kicks VG down at every wake and on a VDD ramp, senses when the npn conduct, and
 then lets go. Each block's OTA pair is a little unequal on purpose, which trims the
-outputs' drift to 0.23 % at most.
+outputs' drift to 0.16 % at most in the 1.2 V block and 0.20 % in the variant.
 
 ```
   PD ──► sbg_startup ──────────────┐ VG (kick, power-down pull-up)
@@ -59,12 +59,12 @@ Both blocks have the same ports.
 | Cell | Ports | Contents |
 |---|---|---|
 | sbg_core | VA VB VSS | QA of 8 and QB of 64 unit npn13G2 with a dummy ring, RbA and RbB of 16 unit rppd segments, Ra of 2; drawn by scripts/draw_core.py, netlist written by scripts/gen_core.tcl, both from the counts in scripts/sbg_core.units |
-| sbg_ota | INP INN OUT IBN VDD VSS | one-stage OTA, NMOS pair of 80 and 84.8 um2 (xm2 6 % wider for its drift trim), PMOS load, tail mirrored from the IBN diode |
-| sbg_mirror | VG VA VB IBN VDD | MA and MB (16/2 um), MC of half a unit into IBN, 1 pF cap_cmim from VG to VDD |
-| sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, a pre-pull of VG stopped by a VG detector, kick through 80 rppd units |
-| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, dummies at both ends |
+| sbg_ota | INP INN OUT IBN VDD VSS | one-stage OTA, NMOS pair of 80 and 84.8 um2 (xm2 6 % wider for its drift trim) as a common-centroid quad, PMOS load and tail mirror in ABBA rows with end dummies; drawn by scripts/draw_ota.py |
+| sbg_mirror | VG VA VB IBN VDD | MA and MB (16/2 um, two fingers each), MC of half a unit into IBN, in one row D A B C B A D, 1 pF cap_cmim from VG to VDD; drawn by scripts/draw_mirror.py |
+| sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, a pre-pull of VG stopped by a VG detector, kick through 80 rppd units; drawn by scripts/draw_startup.py |
+| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, two fingers each in one row D 0 1 2 3 3 2 1 0 D; drawn by scripts/draw_outbank.py |
 | skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
-| skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them, with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
+| skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them (from the floorplan in doc/datasheet.md), with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
 The 3.3 V variant shares sbg_core and has blocks of its own.
 
@@ -89,11 +89,16 @@ dead zone in which both npn are off and the OTA sees no error. The OTA then sett
 onto VA. The same sense asserts the kick at zero current with PD low, so the block also
 starts on a VDD ramp.
 
-## Layout of the core
+## Layout
 
-sbg_core is drawn by scripts/draw_core.py with the kit's PCells and measures 79.06 by
-110.76 um (8756.7 um2, the figure sbg_core.area_um2 of `signoff run signoff/sbg_core.toml`).
-The other four blocks of either block are not drawn yet.
+Every block of the 1.2 V block is drawn by a short KLayout script of its own with the
+kit's PCells (`make gds` runs them all into build/gds/). The variant's four blocks of its
+own are not drawn yet.
+
+### Core
+
+sbg_core is drawn by scripts/draw_core.py and measures 79.06 by 110.76 um (8756.7 um2,
+the figure sbg_core.area_um2 of `signoff run signoff/sbg_core.toml`).
 
 ![sbg_core](doc/sbg_core.png)
 
@@ -120,48 +125,125 @@ same run, read net by net from build/extracted/sbg_core.spice) puts 46 fF on VA,
 to VC, 5 fF on VB and 153 fF on VC (129 fF of it to VSS), whose Metal3 runs up nine
 columns of the array. The schematic's estimates were 20, 20 and 10 fF.
 
+### Mirror, OTA, start-up cell and output bank
+
+Each script draws its block's devices, wires and well or substrate ties, labels every port
+on metal, and checks its own placement map before it writes the GDS. scripts/sbg_draw.py
+holds the few helpers that they share (a box, a via stack, a gate contact, a label).
+Sizes and wiring are the figures NAME.area_um2 and NAME.wiring_fF of `signoff run
+signoff/sbg_blocks.toml` in the `.ci/run` on a clean clone of commit c064a42, and so are
+the block rows below.
+
+| Cell | Size | Area | Wiring | Arrangement | Own check before writing |
+|---|---|---|---|---|---|
+| sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | 39.9 fF | fingers of 8/2 um in one row D A B C B A D inside an ntap ring on VDD, gates on a Metal2 VG line, each drain net on its own Metal3 track; the 1 pF cap_cmim beside the row | two fingers each of MA and MB, one of MC, a dummy at each end, one centroid for MA, MB and MC |
+| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | 108.1 fF | the input pair as a quad (xm1 xm2 over xm2 xm1), the tail mirror and the PMOS load each as an ABBA row with end dummies, an ntap over the load, a ptap ring | finger counts, and one centroid for each pair (the quad in both axes) |
+| sbg_startup | 197.57 by 107.66 um | 21270 um2 | 837.8 fF | the eighteen long kick segments in a row at the left, then the keep row, the NMOS and PMOS rows facing one channel, and a band with the eight short kick segments and the 32 replica segments, each resistor row with a dummy at each end; rows end at Metal4 columns on the right, and taps sit about every 35 um | fingers and segments against the schematic, the tap's halves side by side, one centroid for the comparator pair and for its load, and no two nets' drops meeting in a channel |
+| sbg_outbank | 39.36 by 18.09 um | 712.0 um2 | 44.5 fF | fingers of 7.55/2 um in one row D 0 1 2 3 3 2 1 0 D inside an ntap ring, gates on a Metal2 VG line, each output on its own Metal3 track | two fingers of each output, a dummy at each end, every output's centroid on the row's centre |
+
+| sbg_mirror | sbg_ota | sbg_outbank |
+|---|---|---|
+| ![sbg_mirror](doc/sbg_mirror.png) | ![sbg_ota](doc/sbg_ota.png) | ![sbg_outbank](doc/sbg_outbank.png) |
+
+![sbg_startup](doc/sbg_startup.png)
+
+The branch copy in the start-up cell is drawn in two fingers of 8/4 um, as wide as MA's.
+Drawn first in four fingers of 4/4 um, it carried 2.3 % more current against MA than in
+the schematic, and the kick's release fell to 54.7 % at ss_cold (doc/failures.rst).
+
+Each drawn block's schematic has lost its estimated wire loads, because the extraction
+gives them. The top keeps estimates for the wires between the blocks until it is drawn
+itself, sized from the floorplan in doc/datasheet.md: 17 fF on VG and on VA, 8 fF on VB,
+12 fF on IBN and 3 fF on PD (40, 15, 15, 10 and 5 fF before, which also stood in for the
+blocks' own wiring).
+
+signoff/sbg_blocks.toml signs off the four blocks (kind analog, the kit's DRC and LVS
+on each) with one row each, simulated on that block's extraction alone at every corner.
+A DC figure would read the same for any drawing that LVS accepts, so each row is a
+delay or margin that the block's wiring moves, and its limit is that block's share of the
+wake-up or loop budget.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota_phase_margin | OTA phase margin into 2 pF of mirror gates | at least 60 deg (the loop's target) | 76.6 deg | 76.8 deg | 76.9 deg |
+| mirror_slew | VG falls 100 mV under the OTA tail's 5 uA | 300 ns (OTA slew) | 33.7 ns | 35.1 ns | 32.2 ns |
+| startup_kick_release | VA falls 10 % below the tap, to the kick gate through VDD/2 | 150 ns (kick to the sensed npn current) | 21.2 ns | 21.9 ns | 21.9 ns |
+| outbank_settle | worst output to 1 % after a 20 mV step of VG | 500 ns (loop settling) | 5.02 ns | 6.88 ns | 4.06 ns |
+
+All four rows hold with a wide margin, and the wiring moves them little. On the
+schematics (`signoff sim` of each testbench at tt) they read 76.9 deg, 33.75 ns, 15.9 ns
+and 5.07 ns. The start-up cell's release delay moves most, with its 838 fF of wiring. The planted fault outbank_row_off_centroid types the output row
+as 0 0 1 1 2 2 3 3; LVS and every row would pass it, and the script's own check stops it.
+
 ## Results
 
-The rows of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml simulate the extracted
-core with the other four blocks of each block as schematics (transistors with estimated
-wire loads). core_current is the drawn core alone in signoff/sbg_core.toml. Every figure
-comes from the `.ci/run` on a clean clone of commit 05678fa, in which sbg_core and
-skybiasgen ended in SIGNOFF PASS and skybiasgen_hv in SIGNOFF OPEN with its wakeup_peak
-row pending. doc/datasheet.md holds the same figures with the crossings, the noise and
-the model's coefficients.
+The rows of signoff/skybiasgen.toml simulate all five blocks of the 1.2 V block from their
+extractions (signoff's netlists folder of each run holds sbg_core, sbg_ota, sbg_mirror,
+sbg_startup and sbg_outbank as extracted), with the top's estimated loads between them.
+The rows of signoff/skybiasgen_hv.toml simulate the extracted core with the variant's
+other four blocks as schematics. core_current is the drawn core alone in
+signoff/sbg_core.toml, and the four block rows above are in signoff/sbg_blocks.toml.
+Every figure comes from the `.ci/run` on a clean clone of commit c064a42, in which
+sbg_blocks, sbg_core and skybiasgen ended in SIGNOFF PASS and skybiasgen_hv in SIGNOFF
+OPEN with its wakeup_peak row pending. doc/datasheet.md holds the same figures with the
+crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of both block configurations
-"schematic", and its notes name the four other blocks as simulated from their SPICE
-netlists. The netlists of every run of those configurations (decks and the model
-testbench) hold the extracted sbg_core.
+"schematic", although the netlists of every run of the 1.2 V configuration are the five
+extractions.
 
 ### 1.2 V block
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 1.08 V, 0 C),
 ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 
-| Row | Limit | tt | ss_cold | ff_hot | Core |
-|---|---|---|---|---|---|
-| Core reference current (core_current) | 8.5 to 11.5 uA | 9.995 uA | 9.136 uA | 11.02 uA | extracted, alone |
-| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.11 uA | 9.26 uA | 11.19 uA | extracted |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.48 us | 0.62 us | 0.52 us | extracted |
-| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.27 | 1.35 | 1.13 | extracted |
-| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.080 % | 0.227 % | 0.068 % | extracted |
-| Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.47 % | 0.56 % | 0.27 % | extracted |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0144 | | | extracted |
-| Phase margin (phase_margin) | 50 deg | 67.1 deg | 66.5 deg | 68.9 deg | extracted |
-| Power-down current (pd_current) | 100 nA at ff_hot | | | 74.1 nA | extracted |
-| Active current less outputs (active_current) | 50 uA at tt | 40.2 uA | | | extracted |
-| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.11 uA | 9.26 uA | 11.19 uA | extracted |
-| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.1 % | 56.1 % | 56.2 % | extracted |
-| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 82.6 % | 83.7 % | 82.5 % | extracted |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.62 us | | extracted |
-| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0007 % | 0.0006 % | 0.0004 % | extracted |
-| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.081 % | 0.227 % | 0.068 % | extracted |
-| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.11 uA | 9.26 uA | 11.19 uA | extracted |
-| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0007 | 0.0000 | 0.0005 | extracted |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Core reference current (core_current), core alone | 8.5 to 11.5 uA | 9.995 uA | 9.136 uA | 11.02 uA |
+| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.49 us | 0.63 us | 0.43 us |
+| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.27 | 1.36 | 1.18 |
+| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.038 % | 0.157 % | 0.118 % |
+| Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.43 % | 0.52 % | 0.23 % |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0113 | | |
+| Phase margin (phase_margin) | 50 deg | 66.5 deg | 66.1 deg | 68.2 deg |
+| Power-down current (pd_current) | 100 nA at ff_hot | | | 60.8 nA |
+| Active current less outputs (active_current) | 50 uA at tt | 40.1 uA | | |
+| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
+| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.7 % | 56.8 % | 56.8 % |
+| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.6 % | 84.6 % | 83.5 % |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.63 us | |
+| Imbalance applied in that wake, MB against MA over every finger (imbalance_applied, own row) | at least 2.1 % | | 2.74 and 2.80 % | |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0008 % | 0.0005 % | 0.0004 % |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.039 % | 0.157 % | 0.118 % |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0006 | 0.0001 | 0.0005 |
 
-The stretch wakeup_peak_low (1.2) is missed at tt and ss_cold.
+The stretch wakeup_peak_low (1.2) is missed at tt and ss_cold. The planted faults are
+caught: swapped_sense_inputs (the comparator's inputs swapped in the schematic and in
+the layout script) on iout_typ at 12.32 uA, wide_output_units (output fingers of 8.3 um
+in both) on model_iout_typ at 10.96 uA, and one_finger_shifted (the imbalanced wake
+shifting one finger of each device) on imbalance_applied at 1.37 %.
+
+### What moved between the schematic blocks and their extractions
+
+Against the run with the four blocks as schematics (clean clone of 05678fa, whose
+figures equal those of bb4f37c), row by row:
+
+| Row | Moved by | Why |
+|---|---|---|
+| iout_typ, iout, startup, model_iout | -1.0 to -1.1 % (10.11 to 10.01 uA at tt) | with the mirror and output bank extracted alone the outputs fell by about 0.6 %; the kit's devices estimate their junctions in a schematic (pre_layout=1) and take the drawn ones in an extraction. The extracted OTA's output sat 0.4 to 0.5 mV higher in its own testbench. The shares were not separated further |
+| drift, drift_flat, model_drift | 0.080, 0.227 and 0.068 % to 0.038, 0.157 and 0.118 % | the trims of the OTA pair and the output units move with the same changes; not separated |
+| wakeup | +0.006 and +0.011 us at tt and ss_cold, -0.084 us at ff_hot | the blocks' own wiring (838 fF in the start-up cell) in place of the estimates; not separated |
+| wakeup_peak | +0.004, +0.015 and +0.049 | as wakeup |
+| line | -0.04 points at every corner | not looked into |
+| mismatch | 0.0144 to 0.0113 | each finger now draws its own mismatch, and the fixed seeds draw other values |
+| phase_margin | -0.4 to -0.8 deg | not separated; the extracted OTA alone lost 0.3 deg in its own testbench |
+| pd_current | 74.1 to 60.8 nA | not looked into beyond the junction estimate named for iout |
+| active_current | -0.09 uA | follows the branch current |
+| release_low, release_high | +0.6 and +0.9 points | the copy drawn in 8 um fingers carries 0.7 % less current against MA than the schematic's one device (a DC probe of the extracted devices at ss and 0 C) |
+| wakeup_imbalance | +0.010 us | as wakeup |
+| model, model_drift_gap | under 0.0001 points | the model follows the transistors |
 
 ### 3.3 V variant
 
@@ -176,7 +258,7 @@ same supply.
 | Peak output current in a wake over its final value (wakeup_peak, own row, pending) | 1.5 (1.2 stretch) | 1.85 | 1.82 | 1.88 | extracted |
 | Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.158 % | 0.115 % | 0.203 % | extracted |
 | Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0066 % | 0.0084 % | 0.0084 % | extracted |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0160 | | | extracted |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0125 | | | extracted |
 | Phase margin (phase_margin) | 50 deg | 63.8 deg | 66.7 deg | 68.5 deg | extracted |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 7.4 nA | extracted |
 | Active current less outputs (active_current) | 50 uA at tt | 38.8 uA | | | extracted |
@@ -185,38 +267,21 @@ same supply.
 | Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 55.9 % | 56.0 % | 55.9 % | extracted |
 | Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.7 % | 83.8 % | 83.6 % | extracted |
 | Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.80 us | | extracted |
+| Imbalance applied in that wake, MB against MA (imbalance_applied, own row) | at least 2.1 % | | 2.97 and 3.14 % | | extracted |
 | Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0002 % | 0.0001 % | 0.0008 % | extracted |
 | Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.158 % | 0.115 % | 0.204 % | extracted |
 | Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
 | Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0000 | 0.0009 | extracted |
 
-The variant's wakeup_peak row stands in signoff/pending: three attempts, recorded in the
-row's out_of_reach and in doc/failures.rst, did not bring the peak under 1.5 with the
-wake inside 1 us. The planted fault hv_ota_inputs_swapped (the OTA's inputs swapped in
+The variant's wakeup_peak row stands in signoff/pending: three attempts, recorded in
+doc/attempts/ (the row's out_of_reach) and in doc/failures.rst, did not bring the peak
+under 1.5 with the wake inside 1 us. Every figure of the variant equals that of the run
+on 05678fa but the mismatch, which was 0.0160 there. ngspice draws the mismatch of both
+blocks' netlists before it drops one, so the 1.2 V blocks' new dummies change what each
+fixed seed draws for the variant too. A run of the variant's mismatch testbench with the
+1.2 V circuit files of bb4f37c put back gave 0.0160 again. The planted fault hv_ota_inputs_swapped (the OTA's inputs swapped in
 the top) is caught on iout_typ. The row startup_hot_low keeps the case in which the
 crossing runs found the variant locked at 143 uA.
-
-### What moved with the drift trims and the weaker kicks
-
-Against the runs recorded before (clean clone of 2112b40), the 1.2 V block's drift fell
-to a quarter or less (0.86, 0.95 and 0.72 % before) and the variant's by about a third
-(0.26, 0.17 and 0.32 % before), because each OTA pair is now a little unequal and the
-1.2 V output units are 15.1/16 of MA. The 1.2 V block's output current
-moved by -0.1 to +0.7 % and its active current by +2.2 uA, from the 5 % more branch
-current that its trim draws, and the variant's output current rose by 0.7 to 0.9 %. The
-peak over the final current fell from 2.56 to 2.65 to 1.13 to 1.35 (1.2 V) and from 2.71
-to 3.25 to 1.82 to 1.88 (variant), the earlier figures from the scratch runs of
-doc/failures.rst, at the cost of wake-up
-times of 0.48 to 0.62 us (0.38 to 0.53 before) and 0.74 to 0.78 us (0.51 to 0.72 before).
-The release tap of the 1.2 V block moved from 25.5 to 24.5 of 32 replica segments to keep
-the window inside 55 to 85 %. The mismatch figures moved from 0.0129 to 0.0144 and from
-0.0136 to 0.0160. The new and changed devices also change what each fixed seed draws,
-and how much of the move comes from that was not separated. Both figures stay inside
-0.02, and the variant's 0.016 is above the plan's 0.015 goal.
-
-That `.ci/run` took 14 minutes, and its values.csv of both block configurations equal,
-figure by figure, those of the `signoff run` of each made on the same circuits in the
-working tree before the commit.
 
 The crossings that the locked corners leave out are recorded for both blocks in
 doc/crossings.rst.
@@ -238,16 +303,16 @@ block under test with its PD driver and next-stage loads, and each configuration
 its block through its own include, benches/select_skybiasgen.spice or
 benches/select_skybiasgen_hv.spice, which sets the parameter block_hv.
 
-Install what CI uses and run the tests (`make test`: rebuild the core netlist and the
-core's GDS, run the tests of the project's own measurements, run `signoff run` on each
-configuration in signoff/, print signoff/pending):
+Install what CI uses and run the tests (`make test`: rebuild the core netlist and every
+block's GDS, run the tests of the project's own measurements, run `signoff run` on each
+configuration in signoff/, print signoff/pending and a summary line for each step):
 
     .ci/run
 
-`make gds` draws the core into build/gds/sbg_core.gds, `make figures` renders it to
-doc/sbg_core.png, and `make extract` writes its extracted netlist to
-build/extracted/sbg_core.spice. `make crossings` and `make crossings-hv` extract the
-core and repeat the recorded crossing runs of each block on it, in about 15 and 20
+On this machine it takes about 17 minutes. `make gds` draws every block into build/gds/,
+`make figures` renders each to doc/sbg_NAME.png, and `make extract` writes the extracted
+netlists to build/extracted/. `make crossings` and `make crossings-hv` extract the drawn
+blocks and repeat the recorded crossing runs of each block on them, in about 15 and 20
 minutes. `make plots` draws the datasheet's curves of both blocks into doc/plots from the
 last `signoff run` of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml, and installs
 gnuplot where it is missing.
@@ -261,7 +326,8 @@ the transistors (settled wakes at five temperatures and the wake-up time), compi
 with OpenVAF into its run folder, and compares it with the transistors at six other
 temperatures from 0 to 85 C. Because the fit follows a faulty circuit, the model's own
 drift and current are held to the specification's limits as well, and the planted fault
-wide_output_units (output units 10 % wider) is caught on model_iout_typ. The same module
+wide_output_units (output units 10 % wider, in the schematic and the layout script) is
+caught on model_iout_typ. The same module
 and testbench serve the 3.3 V variant at its own corners. The datasheet lists the fitted
 coefficients of both blocks.
 
@@ -283,16 +349,20 @@ fail `make test`.
 | scripts/sbg_core.units | the core's unit counts, read by both generators below |
 | scripts/gen_core.tcl | writes circuits/sbg_core.spice |
 | scripts/draw_core.py | draws the core into build/gds/sbg_core.gds (KLayout) |
+| scripts/draw_mirror.py, draw_ota.py, draw_startup.py, draw_outbank.py | draw the other four blocks of the 1.2 V block into build/gds/ (KLayout) |
+| scripts/sbg_draw.py | the drawing helpers that those four scripts share |
 | scripts/render_block.py | renders each drawn block's GDS to doc/sbg_NAME.png (KLayout) |
 | scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list |
 | benches/ | ngspice testbenches, one for each transistor row, shared by both blocks |
 | benches/fixture.spice, benches/select_*.spice | the block under test with its driver and loads, and the includes by which each configuration picks its block |
 | benches/measure.tcl, benches/post.tcl | the project's measurements, and the post script of the transient testbenches |
 | benches/model.tcl | the model testbench |
+| benches/shifted.tcl | the release and imbalanced-wake testbenches, which find every finger of each shifted device by its nets |
+| benches/block_*.sp | the testbenches of the four drawn blocks' own rows |
 | models/skybiasgen.va | the Verilog-A model |
 | scripts/plot_datasheet.tcl | draws doc/plots from the last sign-off run of either block (gnuplot) |
-| scripts/device_area.tcl | sums the device area of the blocks that are not drawn, of either block |
+| scripts/device_area.tcl | sums the device area of the variant's blocks, which are not drawn |
 | tests/measure_test.tcl, tests/cases/ | tests of the measurements and their inputs (some written by tests/cases/generate.tcl) |
-| signoff/ | the locked limits, the three configurations (skybiasgen, skybiasgen_hv, sbg_core), and the pending list; sbg_blocks.limits.toml waits for the drawn blocks |
+| signoff/ | the locked limits, the four configurations (skybiasgen, skybiasgen_hv, sbg_core, sbg_blocks), and the pending list |
 | tests/faults/ | planted faults that signoff applies to a copy |
-| doc/ | datasheet, design review, design failures, crossing records, the core's picture and the datasheet's curves (generated) |
+| doc/ | datasheet, design review, design failures, crossing records, the records of the variant's peak attempts (doc/attempts/), the drawn blocks' pictures and the datasheet's curves (generated) |

@@ -19,7 +19,7 @@ The output units lose current against the mirror's MA as VA falls with temperatu
 because their VSD stays put while MA's grows by 120 mV from 0 to 85 C. The OTA's xm2 is
 6 % wider than xm1, and the offset that this builds in raises the branch current by 5 %
 and tilts it up with temperature by the same amount. The narrower output units take the
-5 % back, so the outputs drift by at most 0.23 %.
+5 % back, so the outputs drift by at most 0.16 %.
 
 Zero current is a second stable state. A start-up cell therefore kicks the mirror gate
 at every wake and on a VDD ramp, senses against a replica of Rb when the npn conduct, and
@@ -42,9 +42,9 @@ analog.
 While PD is high, every branch is off and the block draws its leakage alone. When PD
 falls through VDD/2, a pre-pull of 7 to 14 uA takes the mirror gate to just above the
 units' threshold, and a weaker kick then pulls it on until the npn carry 20 % of the
-branch current. The OTA then settles the loop. The outputs overshoot to at most 1.35
+branch current. The OTA then settles the loop. The outputs overshoot to at most 1.36
 times their final current for about 100 ns, which a next stage sees, and are within 1 %
-of their final value 0.48 to 0.62 us after the PD edge. The same sense starts the block
+of their final value 0.43 to 0.63 us after the PD edge. The same sense starts the block
 when VDD ramps up with PD held low.
 
 ## Electrical characteristics
@@ -63,37 +63,38 @@ the other passive corner, temperature and supply.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.26 | 10.11 | 11.19 | uA | E, R11 |
-| Output current, each output | corners and crossings | 9.23 | 10.11 | 11.22 | uA | E, R11, R13 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | E, R11, R13 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.3 | | % | E, R11 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 9.01 | | 9.51 | uA | E, R13 |
-| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.95 | | 10.13 | uA | E, R13 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.068 | 0.080 | 0.227 | % | E, R11 |
-| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.27 | 0.47 | 0.56 | % | E, R11 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.48 | 0.48 | 0.62 | us | E, R11 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.48 | | 0.68 | us | E, R11, R13 |
-| Peak output current during a wake | corners | 12.5 | 12.8 | 12.8 | uA | E, R11 |
-| Peak output current over its final value | corners | 1.13 | 1.27 | 1.35 | | E, R11 |
-| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.03 | | 1.55 | | E, R13 |
-| Output current after a 100 us VDD ramp, PD low | corners | 9.26 | 10.11 | 11.19 | uA | E, R11 |
-| Phase margin of the core loop | corners | 66.5 | 67.1 | 68.9 | deg | E, R11 |
-| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 62.4 | | 71.1 | deg | E, R13 |
-| Loop unity-gain frequency | corners and the two crossings | 1.44 | 1.88 | 2.26 | MHz | E, R11, R13 |
-| Supply current less the four outputs | corners | 35.8 | 40.2 | 45.3 | uA | E, R11 |
-| Power-down supply current | ff_hot | | | 74.1 | nA | E, R11 |
-| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 77.0 | nA | E, R13 |
+| Output current, each output | corners | 9.16 | 10.01 | 11.08 | uA | X, R15 |
+| Output current, each output | corners and crossings | 9.14 | 10.01 | 11.11 | uA | X, R15, R17 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | X, R15, R17 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.4 | | % | X, R15 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 8.97 | | 9.35 | uA | X, R17 |
+| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.85 | | 10.03 | uA | X, R17 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.038 | 0.038 | 0.157 | % | X, R15 |
+| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.23 | 0.43 | 0.52 | % | X, R15 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.43 | 0.49 | 0.63 | us | X, R15 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.49 | | 0.64 | us | X, R15, R17 |
+| Peak output current during a wake | corners | 12.5 | 12.7 | 13.1 | uA | X, R15 |
+| Peak output current over its final value | corners | 1.18 | 1.27 | 1.36 | | X, R15 |
+| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.05 | | 1.495 | | X, R17 |
+| Output current after a 100 us VDD ramp, PD low | corners | 9.16 | 10.01 | 11.08 | uA | X, R15 |
+| Phase margin of the core loop | corners | 66.1 | 66.5 | 68.2 | deg | X, R15 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 61.5 | | 70.4 | deg | X, R17 |
+| Loop unity-gain frequency | corners and the two crossings | 1.41 | 1.84 | 2.21 | MHz | X, R15, R17 |
+| Supply current less the four outputs | corners | 35.8 | 40.1 | 45.0 | uA | X, R15 |
+| Power-down supply current | ff_hot | | | 60.8 | nA | X, R15 |
+| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 63.7 | nA | X, R17 |
 | Output current noise density, IOUT0 | 1 kHz, corners, circuits before the drift trim | 32.2 | 34.3 | 36.4 | pA/rtHz | E, R4 |
 | Output current noise density, IOUT0 | 1 MHz, corners, circuits before the drift trim | 4.60 | 5.14 | 5.90 | pA/rtHz | E, R4 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.1 | | 83.7 | % | E, R11 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.7 | | 84.6 | % | X, R15 |
 | Core reference current, both branches fed equally | corners | 9.14 | 10.00 | 11.02 | uA | L, R2 |
 
-The power-down current at tt and ss_cold is 2.9 nA and 0.3 nA, from the wake runs of the
-model testbench in R11, which start from zero with PD high. The peak of 1.55 times the final
-current at ff MOS, 0 C and worst-case passives is above the 1.5 that the wakeup_peak row
-holds at the locked corners. The noise figures were not run again on the trimmed
-circuits, because no row uses the noise testbench and it is not part of the runs. The supply current at
-ss_cold and ff_hot comes from the same runs, at tt from the active_current row.
+The power-down current at tt and ss_cold is 1.9 nA and 0.1 nA, from the wake runs of the
+model testbench in R15, which start from zero with PD high. The peak of 1.495 times the
+final current at ff MOS, 0 C and worst-case passives lies just under the 1.5 that the
+wakeup_peak row holds at the locked corners. The noise figures come from the schematic
+blocks before the drift trim, because no row uses the noise testbench and it is not part
+of the runs. The supply current at ss_cold and ff_hot comes from the same runs, at tt from
+the active_current row.
 
 The noise figures come from ngspice's .noise at an operating point taken from a 500 us
 transient. A breakdown of the same analysis by device, made outside the testbench at
@@ -104,36 +105,65 @@ top at 1 kHz, and the channel thermal noise of the OTA and of MB, shaped by the 
 
 ## Curves
 
-Output current against temperature at each corner (R11, the drift testbench, IOUT0):
+Output current against temperature at each corner (R15, the drift testbench, IOUT0):
 
 ![Iout against temperature](plots/iout_temperature.png)
 
-The first wake at each corner (R11, the wakeup testbench, IOUT0):
+The first wake at each corner (R15, the wakeup testbench, IOUT0):
 
 ![Wake-up](plots/wakeup.png)
 
-Output current against VDD at each corner (R11, the line testbench, IOUT0):
+Output current against VDD at each corner (R15, the line testbench, IOUT0):
 
 ![Iout against VDD](plots/iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R11, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R15, the mismatch testbench):
 
 ![Mismatch spread](plots/mismatch.png)
 
-The drawn core, rendered from its GDS:
+The drawn core, rendered from its GDS (the other blocks are under Area):
 
 ![sbg_core](sbg_core.png)
 
 `make plots` writes the four curves from the last `signoff run signoff/skybiasgen.toml`
-in build/signoff, and `make figures` renders the core. Both scripts mark the PNG files
-as generated.
+in build/signoff, and `make figures` renders every drawn block. Both scripts mark the PNG
+files as generated.
 
 ## Area
 
-| Part | Area | Source |
+Every block of the 1.2 V block is drawn. The top is not, so its area is the drawn cells
+in the floorplan below, with 6 um routing channels between its three columns.
+
+| Part | Size | Area | Source |
+|---|---|---|---|
+| sbg_core | 79.06 by 110.76 um | 8756.7 um2 | L, R2 |
+| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | L, R16 |
+| sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | L, R16 |
+| sbg_startup | 197.57 by 107.66 um | 21270 um2 | L, R16 |
+| sbg_outbank | 39.36 by 18.09 um | 712.0 um2 | L, R16 |
+| Drawn cells together | | 34960 um2 | |
+| Whole block, floorplan estimate | 347.95 by 110.76 um | 38540 um2, of which 3580 um2 is channels and spare room | |
+
+| Column | Cells | Width |
 |---|---|---|
-| sbg_core, drawn | 8756.7 um2 (79.06 by 110.76 um) | L, R2 |
-| sbg_ota, sbg_mirror, sbg_startup and sbg_outbank | 4293.1 um2 of devices, an estimate before spacing and routing; 2096 um2 of it is the start-up cell's kick resistor | R5 |
+| left | sbg_core | 79.06 um |
+| channel | VA, VB | 6 um |
+| middle | sbg_ota, sbg_mirror and sbg_outbank stacked from the bottom, 5 um apart | 59.32 um |
+| channel | VG, VA, IBN | 6 um |
+| right | sbg_startup, mirrored so that its columns face the channel | 197.57 um |
+
+The routes between the cells in this floorplan are about 150 um for VG and for VA, 70 um
+for VB, 110 um for IBN and 20 um for PD. At 0.11 fF/um (Metal2 of 0.3 um by the kit's
+extraction coefficients, 18.2 aF/um2 and 34.8 aF/um of edge, with half again for vias)
+they give the top's estimated loads of 17, 17, 8, 12 and 3 fF.
+
+The drawn blocks, rendered from their GDS by scripts/render_block.py:
+
+| sbg_mirror | sbg_ota | sbg_outbank |
+|---|---|---|
+| ![sbg_mirror](sbg_mirror.png) | ![sbg_ota](sbg_ota.png) | ![sbg_outbank](sbg_outbank.png) |
+
+![sbg_startup](sbg_startup.png)
 
 ## Model
 
@@ -150,17 +180,17 @@ ipd. Compile it with `openvaf models/skybiasgen.va` and load it in ngspice with
 
 The model testbench fits the coefficients at each corner from the transistors at 5, 25,
 45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. These
-figures come from R11:
+figures come from R15:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.111 | -5.830e-06 | -1.529e-07 | 4.834e-10 | 104.7 | 40.2 | 2.9 | 0.0007 % | 0.081 % |
-| ss_cold | 9.2514 | -2.386e-05 | -3.119e-08 | -7.317e-10 | 133.8 | 35.8 | 0.3 | 0.0006 % | 0.227 % |
-| ff_hot | 11.186 | 9.024e-06 | -1.362e-07 | 1.273e-09 | 111.5 | 45.3 | 74.1 | 0.0004 % | 0.068 % |
+| tt | 10.007 | 1.139e-06 | -1.667e-07 | 5.611e-10 | 105.8 | 40.1 | 1.9 | 0.0008 % | 0.039 % |
+| ss_cold | 9.1538 | -1.516e-05 | -5.954e-08 | -5.893e-10 | 136.3 | 35.8 | 0.1 | 0.0005 % | 0.157 % |
+| ff_hot | 11.074 | 1.496e-05 | -1.439e-07 | 1.352e-09 | 93.7 | 45.0 | 60.8 | 0.0004 % | 0.118 % |
 
-The model's drift lies within 0.0007 points of the transistors' drift over the same
+The model's drift lies within 0.0006 points of the transistors' drift over the same
 eleven temperatures at every corner. The linear term a1 was -9.6e-05/K at tt before the
-OTA trim.
+OTA trim, and -5.8e-06/K with the four other blocks as schematics.
 
 ## 3.3 V variant
 
@@ -212,50 +242,50 @@ by two thick-oxide inverters on the same supply through 1 kOhm and 20 fF.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | E, R12 |
-| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | E, R12, R14 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | E, R12, R14 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.8 | | % | E, R12 |
+| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | E, R18 |
+| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | E, R18, R14 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | E, R18, R14 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.7 | | % | E, R18 |
 | Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.88 | | 9.49 | uA | E, R14 |
 | Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | E, R14 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.115 | 0.158 | 0.203 | % | E, R12 |
-| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0066 | 0.0066 | 0.0084 | % | E, R12 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.74 | 0.74 | 0.78 | us | E, R12 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.74 | | 0.80 | us | E, R12, R14 |
-| Peak output current during a wake | corners | 16.7 | 18.7 | 20.9 | uA | E, R12 |
-| Peak output current over its final value | corners | 1.82 | 1.85 | 1.88 | | E, R12 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.115 | 0.158 | 0.203 | % | E, R18 |
+| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0066 | 0.0066 | 0.0084 | % | E, R18 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.74 | 0.74 | 0.78 | us | E, R18 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.74 | | 0.80 | us | E, R18, R14 |
+| Peak output current during a wake | corners | 16.7 | 18.7 | 20.9 | uA | E, R18 |
+| Peak output current over its final value | corners | 1.82 | 1.85 | 1.88 | | E, R18 |
 | Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.67 | | 2.10 | | E, R14 |
-| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | E, R12 |
-| Phase margin of the core loop | corners | 63.8 | 63.8 | 68.5 | deg | E, R12 |
+| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | E, R18 |
+| Phase margin of the core loop | corners | 63.8 | 63.8 | 68.5 | deg | E, R18 |
 | Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 59.7 | | 69.4 | deg | E, R14 |
-| Loop unity-gain frequency | corners and the two crossings | 1.24 | 1.50 | 1.63 | MHz | E, R12, R14 |
-| Supply current less the four outputs | corners | 35.4 | 38.8 | 42.9 | uA | E, R12 |
-| Power-down supply current | ff_hot | | | 7.4 | nA | E, R12 |
+| Loop unity-gain frequency | corners and the two crossings | 1.24 | 1.50 | 1.63 | MHz | E, R18, R14 |
+| Supply current less the four outputs | corners | 35.4 | 38.8 | 42.9 | uA | E, R18 |
+| Power-down supply current | ff_hot | | | 7.4 | nA | E, R18 |
 | Output current noise density, IOUT0 | 1 kHz, corners, circuits before the drift trim | 11.6 | 12.4 | 13.7 | pA/rtHz | E, R9 |
 | Output current noise density, IOUT0 | 1 MHz, corners, circuits before the drift trim | 3.96 | 4.27 | 4.72 | pA/rtHz | E, R9 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 55.9 | | 83.8 | % | E, R12 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 55.9 | | 83.8 | % | E, R18 |
 
 The power-down current at tt and ss_cold is 1.1 nA and 0.5 nA, and the supply current at
-ss_cold and ff_hot 35.4 and 42.9 uA, from the wake runs of the model testbench in R12. The
+ss_cold and ff_hot 35.4 and 42.9 uA, from the wake runs of the model testbench in R18. The
 wake overshoots to 1.82 to 1.88 times the final current for about 100 ns, as the curve
 below shows, which misses the 1.5 of the wakeup_peak row (pending). At ff MOS, 0 C and worst-case passives the peak is 2.10 and the wake-up 0.76 us,
 which was 1.22 us with the kick of 36 units.
 
 ### Curves
 
-Output current against temperature at each corner (R12, the drift testbench, IOUT0):
+Output current against temperature at each corner (R18, the drift testbench, IOUT0):
 
 ![Iout against temperature, 3.3 V variant](plots/hv_iout_temperature.png)
 
-The first wake at each corner (R12, the wakeup testbench, IOUT0):
+The first wake at each corner (R18, the wakeup testbench, IOUT0):
 
 ![Wake-up, 3.3 V variant](plots/hv_wakeup.png)
 
-Output current against VDD at each corner (R12, the line testbench, IOUT0):
+Output current against VDD at each corner (R18, the line testbench, IOUT0):
 
 ![Iout against VDD, 3.3 V variant](plots/hv_iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R12, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R18, the mismatch testbench):
 
 ![Mismatch spread, 3.3 V variant](plots/hv_mismatch.png)
 
@@ -276,7 +306,7 @@ devices' area is the OTA's.
 
 The same module, skybiasgen_va, serves the variant. The model testbench fits it at the
 variant's corners, at the same temperatures as for the 1.2 V block. These figures come
-from R12:
+from R18:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
@@ -290,19 +320,23 @@ because the linear term is small.
 
 ## Sources
 
-Every figure above names its source and run. E is the extracted core with the other four
-blocks of its block as schematics (transistors with estimated wire loads between and inside them), L
-is the extracted core alone, and no figure comes from the model except in the model's
-own table.
+Every figure above names its source and run. X is all five blocks extracted, with
+estimated wire loads between them. E is the extracted core with the other four blocks
+of its block as schematics (transistors with estimated wire loads between and inside
+them), the variant's source. L is a drawn block's extraction alone, and no figure comes
+from the model except in the model's own table.
 
 | Run | What was run |
 |---|---|
-| R2 | `signoff run signoff/sbg_core.toml` on commit 9cee76f, SIGNOFF PASS; the core is unchanged since, and the `.ci/run` of R11 gave the same core_current and area |
+| R2 | `signoff run signoff/sbg_core.toml` on commit 9cee76f, SIGNOFF PASS; the core is unchanged since, and the `.ci/run` of R15 gave the same core_current and area |
 | R4 | `signoff sim signoff/skybiasgen.toml noise --corner C` for each corner, on commit 9cee76f |
-| R5 | `tclsh scripts/device_area.tcl`, W x L of every device summed |
 | R9 | `signoff sim signoff/skybiasgen_hv.toml noise --corner C` for each corner, on the circuits and testbenches of commit 4a70ee6 |
 | R10 | `tclsh scripts/device_area.tcl skybiasgen_hv`, W x L of every device summed |
 | R11 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit 05678fa, SIGNOFF PASS |
 | R12 | `signoff run signoff/skybiasgen_hv.toml` from the same `.ci/run`, SIGNOFF OPEN with the row wakeup_peak pending |
 | R13 | `make crossings` on the tree of commit 05678fa (its circuits and testbenches), recorded in doc/crossings.rst |
 | R14 | `make -o extract crossings-hv` on the same tree, beside R13, recorded in doc/crossings.rst |
+| R15 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit c064a42, SIGNOFF PASS, on all five extractions |
+| R16 | `signoff run signoff/sbg_blocks.toml` from the same `.ci/run`, SIGNOFF PASS |
+| R17 | `make crossings` on the circuits and testbenches of commit c064a42, all five blocks extracted, recorded in doc/crossings.rst |
+| R18 | `signoff run signoff/skybiasgen_hv.toml` from the `.ci/run` of R15, SIGNOFF OPEN with the row wakeup_peak pending; every figure equal to R12's but the mismatch (0.0125 against 0.0160), because the 1.2 V blocks' new dummies change what each fixed seed draws for the variant too (with the 1.2 V circuit files of bb4f37c put back, `signoff sim signoff/skybiasgen_hv.toml mismatch --corner tt` gave 0.0160 again) |
