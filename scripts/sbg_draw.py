@@ -1,5 +1,4 @@
-# Drawing helpers shared by the block scripts: a layout, a box, a PCell placement,
-# a via stack, a gate contact and a label. Nothing here places or routes on its own.
+# Shared drawing helpers
 
 import os
 import sys

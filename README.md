@@ -172,8 +172,9 @@ wake-up or loop budget.
 
 All four rows hold with a wide margin, and the wiring moves them little. On the
 schematics (`signoff sim` of each testbench at tt) they read 76.9 deg, 33.75 ns, 15.9 ns
-and 5.07 ns. The start-up cell's release delay moves most, with its 838 fF of wiring. The planted fault outbank_row_off_centroid types the output row
-as 0 0 1 1 2 2 3 3; LVS and every row would pass it, and the script's own check stops it.
+and 5.07 ns. The start-up cell's release delay moves most, with its 838 fF of wiring.
+The planted fault outbank_row_off_centroid types the output row as 0 0 1 1 2 2 3 3, and
+the script's own check stops it before a GDS is written.
 
 ## Results
 
