@@ -25,23 +25,11 @@ xmload3 d3 d3 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .save v(vg) i(vg) i(vm0) i(vm1) i(vm2) i(vm3)
 
 .control
+set wr_singlescale
 tran 10p 600n
 
-* time from the step for each output to stay within 1 % of its final current
-let worst = 0
-foreach n 0 1 2 3
-  let current = i(vm$n)
-  let final = current[length(current) - 1]
-  let error = abs(current - final) / abs(final)
-  meas tran t_in when error=0.01 cross=last
-  let t_out = (t_in - 100n) * 1e9
-  let final_ua = final * 1e6
-  echo "outbank: IOUT$n settles to $&final_ua uA in $&t_out ns"
-  if t_out > worst
-    let worst = t_out
-  end
-end
-echo "t_settle_ns = $&worst"
+* write the four output currents for benches/post.tcl, which times their settling
+wrdata outbank.txt i(vm0) i(vm1) i(vm2) i(vm3)
 
 * bank capacitance on VG at the operating point, from the source's current at 1 MHz
 ac lin 1 1meg 1meg

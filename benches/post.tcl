@@ -241,8 +241,29 @@ proc line {} {
     }
 }
 
-if {$bench ni {wakeup wakeup_imbalance drift line}} {
-    puts stderr "usage: tclsh benches/post.tcl wakeup|wakeup_imbalance|drift|line"
+# Output bank settling after a step of VG, the worst of the four outputs
+proc block_outbank {} {
+    # Follow the stimulus of benches/block_outbank.sp
+    set step 100e-9
+    set run_end 600e-9
+
+    lassign [run_table outbank.txt 5] times iout0 iout1 iout2 iout3
+    set reached [lindex $times end]
+    if {$reached < $run_end - 1e-12} {
+        fail "the run stopped at $reached s, short of $run_end s"
+    }
+    set settle_times {}
+    foreach current [list $iout0 $iout1 $iout2 $iout3] name {IOUT0 IOUT1 IOUT2 IOUT3} {
+        set final [measure::average $times $current [expr {$run_end - 50e-9}] $run_end]
+        set settle [measure::settle_time $times $current $step $final 0.01]
+        puts "outbank: $name settles to [format %g [microamps $final]] uA in [format %g [expr {$settle * 1e9}]] ns"
+        lappend settle_times $settle
+    }
+    figure t_settle_ns [expr {[measure::worst_time $settle_times] * 1e9}]
+}
+
+if {$bench ni {wakeup wakeup_imbalance drift line block_outbank}} {
+    puts stderr "usage: tclsh benches/post.tcl wakeup|wakeup_imbalance|drift|line|block_outbank"
     exit 2
 }
 if {[catch {$bench} message]} {

@@ -84,7 +84,8 @@ Icarus, OpenROAD flow or logic fault.
 While PD is high, VG is held at VDD and IBN at VSS, so no branch conducts, and the sense
 is reset to "npn off". When PD falls, a pre-pull takes VG to just above the units' threshold and a weak kick
 pulls it on until the npn carry 20 % of
-the branch current, which is 60 % (85 C) to 77 % (0 C) of the final current, clear of the
+the branch current, which is 61 % (85 C) to 78 % (0 C) of the final current before any
+mismatch (the release testbench in the run of the Results below), clear of the
 dead zone in which both npn are off and the OTA sees no error. The OTA then settles VB
 onto VA. The same sense asserts the kick at zero current with PD low, so the block also
 starts on a VDD ramp.
@@ -132,7 +133,10 @@ on metal, and checks its own placement map before it writes the GDS. scripts/sbg
 holds the few helpers that they share (a box, a via stack, a gate contact, a label).
 Sizes and wiring are the figures NAME.area_um2 and NAME.wiring_fF of `signoff run
 signoff/sbg_blocks.toml` in the `.ci/run` on a clean clone of commit c064a42, and so are
-the block rows below.
+the block rows below but outbank_settle. That row's settling is now timed by
+benches/post.tcl with the project's measure::settle_time, and its figures come from
+`signoff sim signoff/sbg_blocks.toml block_outbank` at each corner after that change
+(5.02, 6.88 and 4.06 ns before, from ngspice's meas).
 
 | Cell | Size | Area | Wiring | Arrangement | Own check before writing |
 |---|---|---|---|---|---|
@@ -168,11 +172,12 @@ wake-up or loop budget.
 | ota_phase_margin | OTA phase margin into 2 pF of mirror gates | at least 60 deg (the loop's target) | 76.6 deg | 76.8 deg | 76.9 deg |
 | mirror_slew | VG falls 100 mV under the OTA tail's 5 uA | 300 ns (OTA slew) | 33.7 ns | 35.1 ns | 32.2 ns |
 | startup_kick_release | VA falls 10 % below the tap, to the kick gate through VDD/2 | 150 ns (kick to the sensed npn current) | 21.2 ns | 21.9 ns | 21.9 ns |
-| outbank_settle | worst output to 1 % after a 20 mV step of VG | 500 ns (loop settling) | 5.02 ns | 6.88 ns | 4.06 ns |
+| outbank_settle | worst output to 1 % after a 20 mV step of VG | 500 ns (loop settling) | 5.01 ns | 6.87 ns | 4.05 ns |
 
 All four rows hold with a wide margin, and the wiring moves them little. On the
-schematics (`signoff sim` of each testbench at tt) they read 76.9 deg, 33.75 ns, 15.9 ns
-and 5.07 ns. The start-up cell's release delay moves most, with its 838 fF of wiring.
+schematics (`signoff sim` of each testbench at tt, with the layout keys of
+signoff/sbg_blocks.toml emptied in a copy of the tree) they read 76.9 deg, 33.75 ns,
+14.2 ns and 5.06 ns. The start-up cell's release delay moves most, with its 838 fF of wiring.
 The planted fault outbank_row_off_centroid types the output row as 0 0 1 1 2 2 3 3, and
 the script's own check stops it before a GDS is written.
 
@@ -233,7 +238,7 @@ figures equal those of bb4f37c), row by row:
 
 | Row | Moved by | Why |
 |---|---|---|
-| iout_typ, iout, startup, model_iout | -1.0 to -1.1 % (10.11 to 10.01 uA at tt) | with the mirror and output bank extracted alone the outputs fell by about 0.6 %; the kit's devices estimate their junctions in a schematic (pre_layout=1) and take the drawn ones in an extraction. The extracted OTA's output sat 0.4 to 0.5 mV higher in its own testbench. The shares were not separated further |
+| iout_typ, iout, startup, model_iout | -1.0 to -1.1 % (10.11 to 10.01 uA at tt) | with only the core, mirror and output bank extracted the outputs fell by about 0.6 % (`signoff sim` of wakeup at each corner); the kit's devices estimate their junctions in a schematic (pre_layout=1) and take the drawn ones in an extraction. The extracted OTA's output sat 0.4 to 0.5 mV higher than the schematic's in its own testbench (block_ota). The shares were not separated further |
 | drift, drift_flat, model_drift | 0.080, 0.227 and 0.068 % to 0.038, 0.157 and 0.118 % | the trims of the OTA pair and the output units move with the same changes; not separated |
 | wakeup | +0.006 and +0.011 us at tt and ss_cold, -0.084 us at ff_hot | the blocks' own wiring (838 fF in the start-up cell) in place of the estimates; not separated |
 | wakeup_peak | +0.004, +0.015 and +0.049 | as wakeup |
