@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all wakeup netlists gds extract figures plots test crossings crossings-hv clean
+.PHONY: all wakeup netlists gds extract figures plots test crossings crossings-hv rf-spread clean
 
 # Run the wake-up testbench at the typical corner
 all: wakeup
@@ -32,8 +32,9 @@ build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
 build/gds/sbg_%.gds: scripts/draw_%.py scripts/sbg_draw.py
 	$(KLAYOUT) -zz -rd out=$@ -r $<
 
-# The start-up script checks its rows against the schematic
+# The start-up and output bank scripts check their rows against the schematics
 build/gds/sbg_startup.gds: circuits/sbg_startup.spice
+build/gds/sbg_outbank.gds: circuits/sbg_outbank.spice
 
 # Render every drawn block for the docs
 figures: $(BLOCKS:%=doc/sbg_%.png)
@@ -90,7 +91,7 @@ CROSS := tclsh scripts/crossing.tcl
 cross = $(CROSS) -block $(1) $(2) || touch build/crossings/$(1)/failed;
 
 # Run the pairings that both blocks take, over the supply $(2) to $(3)
-pairings = for bench in wakeup startup; do \
+pairings = for bench in wakeup startup supply_step; do \
 	  $(call cross,$(1),ff_cold $$bench ff wcs 0 $(3) $(3)) \
 	  $(call cross,$(1),ss_hot $$bench ss bcs 85 $(2) $(2)) \
 	  $(call cross,$(1),ff_hot_low $$bench ff bcs 85 $(2) $(2)) \
@@ -130,3 +131,20 @@ crossings-hv: extract
 	$(call seeds,skybiasgen_hv,2.97) \
 	} $(call record,skybiasgen_hv)
 	@$(call verdict,skybiasgen_hv)
+
+# Wake both blocks at the three locked corners with the output filter's Rf 15 % short and
+# 15 % long, recorded in doc/crossings.rst beside the crossings
+spread_run = $(CROSS) -block $(1) -rf $$scale $(2) || touch build/crossings/rf_spread/failed;
+spread = for scale in 0.85 1.15; do \
+	  $(call spread_run,$(1),tt_rf wakeup tt typ 27 $(2) $(2)) \
+	  $(call spread_run,$(1),ss_cold_rf wakeup ss wcs 0 $(3) $(3)) \
+	  $(call spread_run,$(1),ff_hot_rf wakeup ff bcs 85 $(4) $(4)) \
+	done;
+
+rf-spread: extract
+	rm -rf build/crossings/rf_spread && mkdir -p build/crossings/rf_spread
+	{ \
+	$(call spread,skybiasgen,1.2,1.08,1.32) \
+	$(call spread,skybiasgen_hv,3.3,2.97,3.63) \
+	} 2>&1 | tee build/crossings/rf_spread/summary.txt | grep -v ': running in'
+	@if [ -e build/crossings/rf_spread/failed ]; then echo "== some runs failed, see build/crossings/rf_spread/summary.txt"; exit 1; fi

@@ -26,7 +26,7 @@ xmload3 d3 d3 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
 set wr_singlescale
-tran 10p 600n
+tran 0.1n 2u
 
 * write the four output currents for benches/post.tcl, which times their settling
 wrdata outbank.txt i(vm0) i(vm1) i(vm2) i(vm3)

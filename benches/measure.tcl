@@ -376,3 +376,20 @@ proc measure::worst_error_pct {reference values} {
     }
     return $worst
 }
+
+# Largest |value / FINAL - 1| in percent from FROM to TO, above or below FINAL
+proc measure::excursion_pct {times values from to final} {
+    check_pair measure::excursion_pct $times $values
+    if {![string is double -strict $final] || $final == 0} {
+        error "measure::excursion_pct: the final value $final is zero or not a number"
+    }
+    set indexes [inside $times $from $to]
+    if {[llength $indexes] == 0} {
+        error "measure::excursion_pct: no samples from $from to $to"
+    }
+    set worst 0.0
+    foreach i $indexes {
+        set worst [expr {max($worst, abs([lindex $values $i] / double($final) - 1.0))}]
+    }
+    return [expr {$worst * 100.0}]
+}

@@ -34,8 +34,6 @@ echo "iout_ua = $&iop_ua"
 * refuse the zero-current state
 if iop_ua lt 5
   echo "error: IOUT0 is $&iop_ua uA at the operating point, not the 10 uA state"
-  echo "inoise_1k_pa = failed"
-  echo "inoise_1m_pa = failed"
   quit 1
 end
 
@@ -43,29 +41,42 @@ end
 noise v(out) vdd dec 10 10 100meg
 setplot previous
 
-* spectral density at 1 kHz and 1 MHz, which fall on the grid
+* write the spectrum of IOUT0 for the datasheet's comparisons
+set wr_singlescale
+wrdata noise.txt onoise_spectrum
+
+* find 1 kHz, 100 kHz, 1 MHz and 10 MHz, which fall on the grid
+let targets = vector(4)
+let targets[0] = 1e3
+let targets[1] = 1e5
+let targets[2] = 1e6
+let targets[3] = 1e7
+let found = vector(4) - 1
 let k = 0
-let k1k = -1
-let k1m = -1
 while k < length(frequency)
-  if abs(frequency[k]/1k - 1) < 1e-6
-    let k1k = k
-  end
-  if abs(frequency[k]/1meg - 1) < 1e-6
-    let k1m = k
+  let j = 0
+  while j < 4
+    if abs(frequency[k] / targets[j] - 1) < 1e-6
+      let found[j] = k
+    end
+    let j = j + 1
   end
   let k = k + 1
 end
-if k1k < 0 or k1m < 0
-  echo "error: 1 kHz or 1 MHz is not on the noise grid"
-  echo "inoise_1k_pa = failed"
-  echo "inoise_1m_pa = failed"
+if vecmin(found) < 0
+  echo "error: a frequency of the four is not on the noise grid"
   quit 1
 end
-let inoise_1k_pa = onoise_spectrum[k1k] * 1e12
-let inoise_1m_pa = onoise_spectrum[k1m] * 1e12
+
+* spectral density of IOUT0 in pA/rtHz
+let inoise_1k_pa = onoise_spectrum[found[0]] * 1e12
+let inoise_100k_pa = onoise_spectrum[found[1]] * 1e12
+let inoise_1m_pa = onoise_spectrum[found[2]] * 1e12
+let inoise_10m_pa = onoise_spectrum[found[3]] * 1e12
 echo "inoise_1k_pa = $&inoise_1k_pa"
+echo "inoise_100k_pa = $&inoise_100k_pa"
 echo "inoise_1m_pa = $&inoise_1m_pa"
+echo "inoise_10m_pa = $&inoise_10m_pa"
 .endc
 
 .end

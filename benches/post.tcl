@@ -245,7 +245,7 @@ proc line {} {
 proc block_outbank {} {
     # Follow the stimulus of benches/block_outbank.sp
     set step 100e-9
-    set run_end 600e-9
+    set run_end 2e-6
 
     lassign [run_table outbank.txt 5] times iout0 iout1 iout2 iout3
     set reached [lindex $times end]
@@ -254,7 +254,7 @@ proc block_outbank {} {
     }
     set settle_times {}
     foreach current [list $iout0 $iout1 $iout2 $iout3] name {IOUT0 IOUT1 IOUT2 IOUT3} {
-        set final [measure::average $times $current [expr {$run_end - 50e-9}] $run_end]
+        set final [measure::average $times $current [expr {$run_end - 200e-9}] $run_end]
         set settle [measure::settle_time $times $current $step $final 0.01]
         puts "outbank: $name settles to [format %g [microamps $final]] uA in [format %g [expr {$settle * 1e9}]] ns"
         lappend settle_times $settle
@@ -262,8 +262,54 @@ proc block_outbank {} {
     figure t_settle_ns [expr {[measure::worst_time $settle_times] * 1e9}]
 }
 
-if {$bench ni {wakeup wakeup_imbalance drift line block_outbank}} {
-    puts stderr "usage: tclsh benches/post.tcl wakeup|wakeup_imbalance|drift|line|block_outbank"
+# Supply steps while active, the worst of the three steps
+proc supply_step {} {
+    # Follow the stimulus of benches/supply_step.sp
+    set steps {5e-6 9e-6 13e-6}
+    set run_end 17e-6
+    set supply [setting SIGNOFF_VDD]
+    set levels [list [setting SIGNOFF_VDD_MAX] [setting SIGNOFF_VDD_MIN] [setting SIGNOFF_VDD_MAX]]
+
+    lassign [run_table supply_step.txt 3] times vdd iout0
+    set reached [lindex $times end]
+    if {$reached < $run_end - 1e-9} {
+        fail "the run stopped at $reached s, short of $run_end s"
+    }
+
+    # Check VDD before each step and at the end against the stimulus
+    set ends [concat [lrange $steps 1 end] $run_end]
+    foreach time [concat [lindex $steps 0] $ends] level [concat $supply $levels] {
+        set found [measure::average $times $vdd [expr {$time - 100e-9}] $time]
+        if {abs($found - $level) > 1e-3} {
+            fail "VDD reads [format %g $found] V before [format %g $time] s, not $level V"
+        }
+    }
+
+    # Refuse a block that did not wake before the first step
+    set before [measure::average $times $iout0 [expr {[lindex $steps 0] - 200e-9}] [lindex $steps 0]]
+    if {$before < 5e-6} {
+        fail "IOUT0 is [format %g [microamps $before]] uA before the first step, not the 10 uA state"
+    }
+
+    # Measure each step against the mean of the last 200 ns before the next
+    # The recovery runs from the start of the edge to the last sample outside 1 %.
+    set excursions {}
+    set recoveries {}
+    foreach start $steps stop $ends level $levels {
+        set final [measure::average $times $iout0 [expr {$stop - 200e-9}] $stop]
+        set excursion [measure::excursion_pct $times $iout0 $start $stop $final]
+        set recovery [measure::settle_time $times $iout0 $start $final 0.01 $stop]
+        puts "supply step to $level V: IOUT0 settles at [format %g [microamps $final]] uA, [format %.3g $excursion] % at most, within 1 % after [format %g [expr {$recovery * 1e6}]] us"
+        lappend excursions $excursion
+        lappend recoveries $recovery
+    }
+    figure iout_before_ua [microamps $before]
+    figure excursion_pct [tcl::mathfunc::max {*}$excursions]
+    figure recovery_us [expr {[measure::worst_time $recoveries] * 1e6}]
+}
+
+if {$bench ni {wakeup wakeup_imbalance drift line supply_step block_outbank}} {
+    puts stderr "usage: tclsh benches/post.tcl wakeup|wakeup_imbalance|drift|line|supply_step|block_outbank"
     exit 2
 }
 if {[catch {$bench} message]} {

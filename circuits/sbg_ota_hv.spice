@@ -35,20 +35,22 @@ xm3 d1 d1 s3 VSS sg13_hv_nmos w=8u l=2u ng=5
 xm4 d2 d2 s4 VSS sg13_hv_nmos w=8u l=2u ng=5
 
 * NMOS mirrors
-* four of the load's five fingers: 2 uA a branch, which sets the loop's unity gain near 1.3 to 1.6 MHz
-xm5 c5 d1 s5 VSS sg13_hv_nmos w=6.4u l=2u ng=4
-xm6 c6 d2 s6 VSS sg13_hv_nmos w=6.4u l=2u ng=4
+* eight fingers against the load's five: 4 uA a branch, twice the gain of four fingers, because
+* the output bank's gate filter about doubles the capacitance that VG carries below 1 MHz.
+* With four fingers the loop crossed at 0.7 MHz and a wake took 1.14 us at ss_cold.
+xm5 c5 d1 s5 VSS sg13_hv_nmos w=12.8u l=2u ng=8
+xm6 c6 d2 s6 VSS sg13_hv_nmos w=12.8u l=2u ng=8
 
 * mirror cascodes
-* Gates on the pair's sources hold c5 and c6 near 0.78 V wherever OUT rests, so the mirrors' drains stay put:
-* systematic offset under 0.07 mV. W/L 0.5 sets that level; OUT keeps 60 dB of gain down to 0.75 V.
-xm9 OUT common c5 VSS sg13_hv_nmos w=2u l=4u ng=1
-xm10 p common c6 VSS sg13_hv_nmos w=2u l=4u ng=1
+* Gates on the pair's sources hold c5 and c6 near 0.78 V wherever OUT rests, so the mirrors' drains stay put.
+* W/L 1 at 4 uA sets that level.
+xm9 OUT common c5 VSS sg13_hv_nmos w=4u l=4u ng=1
+xm10 p common c6 VSS sg13_hv_nmos w=4u l=4u ng=1
 
 * PMOS mirror
-* 16 um2 at 2 uA with R7 and R8: 0.20 mV of offset and its pole on p near 11 MHz
-xm7 p p s7 VDD sg13_hv_pmos w=8u l=2u ng=1
-xm8 OUT p s8 VDD sg13_hv_pmos w=8u l=2u ng=1
+* two fingers of 8/2 um a side at 4 uA, with R7 and R8
+xm7 p p s7 VDD sg13_hv_pmos w=16u l=2u ng=2
+xm8 OUT p s8 VDD sg13_hv_pmos w=16u l=2u ng=2
 
 * clamps across R3 to R6
 * Off at the normal 0.25 to 0.27 V drop (0.7 nA at ff_hot), they let the loads take the whole tail in an
@@ -97,7 +99,7 @@ xr4_14 r4_14 r4_15 VSS rppd w=1u l=26.2u
 xr4_15 r4_15 r4_16 VSS rppd w=1u l=26.2u
 xr4_16 r4_16 VSS VSS rppd w=1u l=26.2u
 
-* R5 and R6, 20 segments, the same 0.27 V at the mirrors' 2 uA
+* R5 and R6, 10 segments, the same 0.27 V at the mirrors' 4 uA
 * R5, s5 to VSS
 xr5_1 s5 r5_2 VSS rppd w=1u l=26.2u
 xr5_2 r5_2 r5_3 VSS rppd w=1u l=26.2u
@@ -108,17 +110,7 @@ xr5_6 r5_6 r5_7 VSS rppd w=1u l=26.2u
 xr5_7 r5_7 r5_8 VSS rppd w=1u l=26.2u
 xr5_8 r5_8 r5_9 VSS rppd w=1u l=26.2u
 xr5_9 r5_9 r5_10 VSS rppd w=1u l=26.2u
-xr5_10 r5_10 r5_11 VSS rppd w=1u l=26.2u
-xr5_11 r5_11 r5_12 VSS rppd w=1u l=26.2u
-xr5_12 r5_12 r5_13 VSS rppd w=1u l=26.2u
-xr5_13 r5_13 r5_14 VSS rppd w=1u l=26.2u
-xr5_14 r5_14 r5_15 VSS rppd w=1u l=26.2u
-xr5_15 r5_15 r5_16 VSS rppd w=1u l=26.2u
-xr5_16 r5_16 r5_17 VSS rppd w=1u l=26.2u
-xr5_17 r5_17 r5_18 VSS rppd w=1u l=26.2u
-xr5_18 r5_18 r5_19 VSS rppd w=1u l=26.2u
-xr5_19 r5_19 r5_20 VSS rppd w=1u l=26.2u
-xr5_20 r5_20 VSS VSS rppd w=1u l=26.2u
+xr5_10 r5_10 VSS VSS rppd w=1u l=26.2u
 
 * R6, s6 to VSS
 xr6_1 s6 r6_2 VSS rppd w=1u l=26.2u
@@ -130,20 +122,9 @@ xr6_6 r6_6 r6_7 VSS rppd w=1u l=26.2u
 xr6_7 r6_7 r6_8 VSS rppd w=1u l=26.2u
 xr6_8 r6_8 r6_9 VSS rppd w=1u l=26.2u
 xr6_9 r6_9 r6_10 VSS rppd w=1u l=26.2u
-xr6_10 r6_10 r6_11 VSS rppd w=1u l=26.2u
-xr6_11 r6_11 r6_12 VSS rppd w=1u l=26.2u
-xr6_12 r6_12 r6_13 VSS rppd w=1u l=26.2u
-xr6_13 r6_13 r6_14 VSS rppd w=1u l=26.2u
-xr6_14 r6_14 r6_15 VSS rppd w=1u l=26.2u
-xr6_15 r6_15 r6_16 VSS rppd w=1u l=26.2u
-xr6_16 r6_16 r6_17 VSS rppd w=1u l=26.2u
-xr6_17 r6_17 r6_18 VSS rppd w=1u l=26.2u
-xr6_18 r6_18 r6_19 VSS rppd w=1u l=26.2u
-xr6_19 r6_19 r6_20 VSS rppd w=1u l=26.2u
-xr6_20 r6_20 VSS VSS rppd w=1u l=26.2u
+xr6_10 r6_10 VSS VSS rppd w=1u l=26.2u
 
-* R7 and R8, 16 segments, 0.22 V at 2 uA: divides the PMOS mirror's offset by 3.9; OUT keeps
-* 60 dB of gain up to VDD - 0.47 V, 0.19 V above where it rests at ff_hot
+* R7 and R8, 8 segments, 0.22 V at 4 uA: divides the PMOS mirror's offset as 16 segments did at 2 uA
 * R7, VDD to s7
 xr7_1 VDD r7_2 VSS rppd w=1u l=26.2u
 xr7_2 r7_2 r7_3 VSS rppd w=1u l=26.2u
@@ -152,15 +133,7 @@ xr7_4 r7_4 r7_5 VSS rppd w=1u l=26.2u
 xr7_5 r7_5 r7_6 VSS rppd w=1u l=26.2u
 xr7_6 r7_6 r7_7 VSS rppd w=1u l=26.2u
 xr7_7 r7_7 r7_8 VSS rppd w=1u l=26.2u
-xr7_8 r7_8 r7_9 VSS rppd w=1u l=26.2u
-xr7_9 r7_9 r7_10 VSS rppd w=1u l=26.2u
-xr7_10 r7_10 r7_11 VSS rppd w=1u l=26.2u
-xr7_11 r7_11 r7_12 VSS rppd w=1u l=26.2u
-xr7_12 r7_12 r7_13 VSS rppd w=1u l=26.2u
-xr7_13 r7_13 r7_14 VSS rppd w=1u l=26.2u
-xr7_14 r7_14 r7_15 VSS rppd w=1u l=26.2u
-xr7_15 r7_15 r7_16 VSS rppd w=1u l=26.2u
-xr7_16 r7_16 s7 VSS rppd w=1u l=26.2u
+xr7_8 r7_8 s7 VSS rppd w=1u l=26.2u
 
 * R8, VDD to s8
 xr8_1 VDD r8_2 VSS rppd w=1u l=26.2u
@@ -170,15 +143,7 @@ xr8_4 r8_4 r8_5 VSS rppd w=1u l=26.2u
 xr8_5 r8_5 r8_6 VSS rppd w=1u l=26.2u
 xr8_6 r8_6 r8_7 VSS rppd w=1u l=26.2u
 xr8_7 r8_7 r8_8 VSS rppd w=1u l=26.2u
-xr8_8 r8_8 r8_9 VSS rppd w=1u l=26.2u
-xr8_9 r8_9 r8_10 VSS rppd w=1u l=26.2u
-xr8_10 r8_10 r8_11 VSS rppd w=1u l=26.2u
-xr8_11 r8_11 r8_12 VSS rppd w=1u l=26.2u
-xr8_12 r8_12 r8_13 VSS rppd w=1u l=26.2u
-xr8_13 r8_13 r8_14 VSS rppd w=1u l=26.2u
-xr8_14 r8_14 r8_15 VSS rppd w=1u l=26.2u
-xr8_15 r8_15 r8_16 VSS rppd w=1u l=26.2u
-xr8_16 r8_16 s8 VSS rppd w=1u l=26.2u
+xr8_8 r8_8 s8 VSS rppd w=1u l=26.2u
 
 * estimated wire loads, ideal
 cwcommon common VSS 5f

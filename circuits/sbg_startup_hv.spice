@@ -114,45 +114,29 @@ xvr det pdi VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xvip pre_g det VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 xvin pre_g det VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* kick from VG, 8 short and 25 long segments to VSS, 108 unit lengths, a third of the
-* current that 36 units drew
-* With 36 units the branch current ran past its final value before VA let the comparator
-* trip, and the outputs peaked at 2.7 to 3.2 times their final current. 108 units bring that
-* to 1.82 to 1.88 and keep the wake under 0.8 us.
-* At each wake the pre-pull shorts the 25 long segments, for 45 to 70 uA, until det trips.
-xrk1 VG rk_2 VSS rppd w=1u l=26.2u
-xrk2 rk_2 rk_3 VSS rppd w=1u l=26.2u
-xrk3 rk_3 rk_4 VSS rppd w=1u l=26.2u
-xrk4 rk_4 rk_5 VSS rppd w=1u l=26.2u
-xrk5 rk_5 rk_6 VSS rppd w=1u l=26.2u
-xrk6 rk_6 rk_7 VSS rppd w=1u l=26.2u
-xrk7 rk_7 rk_8 VSS rppd w=1u l=26.2u
-xrk8 rk_8 pre_tap VSS rppd w=1u l=26.2u
-xrk9 pre_tap rk_10 VSS rppd w=1u l=104.8u
-xrk10 rk_10 rk_11 VSS rppd w=1u l=104.8u
-xrk11 rk_11 rk_12 VSS rppd w=1u l=104.8u
-xrk12 rk_12 rk_13 VSS rppd w=1u l=104.8u
-xrk13 rk_13 rk_14 VSS rppd w=1u l=104.8u
-xrk14 rk_14 rk_15 VSS rppd w=1u l=104.8u
-xrk15 rk_15 rk_16 VSS rppd w=1u l=104.8u
-xrk16 rk_16 rk_17 VSS rppd w=1u l=104.8u
-xrk17 rk_17 rk_18 VSS rppd w=1u l=104.8u
-xrk18 rk_18 rk_19 VSS rppd w=1u l=104.8u
-xrk19 rk_19 rk_20 VSS rppd w=1u l=104.8u
-xrk20 rk_20 rk_21 VSS rppd w=1u l=104.8u
-xrk21 rk_21 rk_22 VSS rppd w=1u l=104.8u
-xrk22 rk_22 rk_23 VSS rppd w=1u l=104.8u
-xrk23 rk_23 rk_24 VSS rppd w=1u l=104.8u
-xrk24 rk_24 rk_25 VSS rppd w=1u l=104.8u
-xrk25 rk_25 rk_26 VSS rppd w=1u l=104.8u
-xrk26 rk_26 rk_27 VSS rppd w=1u l=104.8u
-xrk27 rk_27 rk_28 VSS rppd w=1u l=104.8u
-xrk28 rk_28 rk_29 VSS rppd w=1u l=104.8u
-xrk29 rk_29 rk_30 VSS rppd w=1u l=104.8u
-xrk30 rk_30 rk_31 VSS rppd w=1u l=104.8u
-xrk31 rk_31 rk_32 VSS rppd w=1u l=104.8u
-xrk32 rk_32 rk_33 VSS rppd w=1u l=104.8u
-xrk33 rk_33 kick_r VSS rppd w=1u l=104.8u
+* kick from VG, 8 short and 8 long segments to VSS, 40 unit lengths
+* The output bank's filter now bounds the outputs' overshoot, so the kick is stronger than the
+* 108 units that held the peak to 1.82 to 1.88 without it. 36 units fired every 260 ns once
+* the filter took the units' gates off VG.
+* At each wake the pre-pull shorts the 8 long segments, for 45 to 70 uA, until det trips.
+* The segments sit in an NWell on VDD. Over the substrate their 400 fF pulled VG towards VSS
+* through a supply step, and the outputs moved by half their current.
+xrk1 VG rk_2 VDD rppd w=1u l=26.2u
+xrk2 rk_2 rk_3 VDD rppd w=1u l=26.2u
+xrk3 rk_3 rk_4 VDD rppd w=1u l=26.2u
+xrk4 rk_4 rk_5 VDD rppd w=1u l=26.2u
+xrk5 rk_5 rk_6 VDD rppd w=1u l=26.2u
+xrk6 rk_6 rk_7 VDD rppd w=1u l=26.2u
+xrk7 rk_7 rk_8 VDD rppd w=1u l=26.2u
+xrk8 rk_8 pre_tap VDD rppd w=1u l=26.2u
+xrk9 pre_tap rk_10 VDD rppd w=1u l=104.8u
+xrk10 rk_10 rk_11 VDD rppd w=1u l=104.8u
+xrk11 rk_11 rk_12 VDD rppd w=1u l=104.8u
+xrk12 rk_12 rk_13 VDD rppd w=1u l=104.8u
+xrk13 rk_13 rk_14 VDD rppd w=1u l=104.8u
+xrk14 rk_14 rk_15 VDD rppd w=1u l=104.8u
+xrk15 rk_15 rk_16 VDD rppd w=1u l=104.8u
+xrk16 rk_16 kick_r VDD rppd w=1u l=104.8u
 
 * switches, small against the segments, which set the current
 * The switches sit at the VSS end, where their gates see the full supply.

@@ -394,3 +394,62 @@ of the figure is the testbench's load slewing VG by 50 mV. It was not changed, b
 whole block's wake stays at 0.43 to 0.63 us against the 1 us stretch. The start-up cell's
 own row is the kick's release after the sense (startup_kick_release) instead, whose 150 ns
 budget it meets at 21 to 22 ns.
+
+Output line filter
+------------------
+
+The notes below were met while the filter on the output units' gates was sized. The
+trials ran the wakeup and noise testbenches of signoff/skybiasgen.toml and
+signoff/skybiasgen_hv.toml as `signoff sim` decks that were then rerun by hand with the
+output bank (and, for the variant, the start-up cell and OTA) swapped in. The 1.2 V
+trials took the bank as a schematic in place of its extraction, which reads about 2.7 %
+lower in Iout, so only their wake times and peaks were compared.
+
+Filter capacitance slows the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Below the filter's pole everything on VGO hangs on VG, so Cf slows the loop as much as
+it would on VG itself. With Rf held near 20 kOhm for its noise, a time constant of 60 ns
+needs about 2 pF of Cf, and the 1.2 V block then woke in 1.06 us at tt (20.6 kOhm and
+1.9 pF; 13.8 kOhm and 3.35 pF with 1.0 pF on VG took 1.46 us). The bank now has 15.7 kOhm
+and 0.7 pF, about 27 ns with the units' gates, which holds the peak to 1.03 and the wake to
+0.78 us. Covered by the wakeup and wakeup_peak rows.
+
+Variant's loop too slow behind the filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the filter (13.1 kOhm, 3 pF, 1.7 pF on VG) and a kick of 40 units, `signoff sim
+signoff/skybiasgen_hv.toml wakeup loop` woke the variant in 0.94, 1.14 and 0.83 us (tt,
+ss_cold, ff_hot), past the 1 us stretch at ss_cold, and its loop crossed at 0.69 to
+0.77 MHz with 84 deg. In the slow wake the kick let go at about 80 % of the branch
+current, and the OTA then took 0.7 us to pull the last few millivolts onto VG. Trials with
+a weaker or stronger kick, Cf from 1.5 to 4 pF, or no compensation capacitor left the worst
+wake between 0.85 and 1.36 us, and those near 0.85 us paid with 19.6 kOhm of Rf (7 to 12 %
+more noise at 100 kHz), a peak of 1.5 with Rf 15 % short, or a whole unit of OTA tail.
+The OTA's NMOS mirrors now have
+eight fingers against the loads' five, twice the output current for the same input
+pair, so the loop crosses at 1.39 to 1.58 MHz again, and the wake takes 0.52 to 0.77 us.
+The pair and its offset trim are untouched, and Iout moved by under 0.01 %. Covered by the
+wakeup, phase_margin and active_current rows.
+
+Kick resistor held VG against a supply step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply-step testbench found the variant's outputs 62 % off their settled value at tt
+and back within 1 % only after 0.89 us (VDD over its range with 100 ns edges), against 6 %
+and 0.18 us in the 1.2 V block. Through the 0.33 V rise VG fell 14 mV behind VDD. The
+kick's 108 rppd units hang from VG and sat over the substrate, about 400 fF to VSS, against
+some 6 pF to VDD. With their body on VDD in a trial, VG's lag fell to 3.4 mV and the
+excursion of the rising step to 4.5 %. The kick's segments now sit in an NWell on VDD,
+where their capacitance ties VG to VDD, and the variant moves by 5.7 % at most and
+recovers in 0.30 us. Covered by the supply_step rows.
+
+Supply steps below the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Steps of 10 % up and 20 % down of VDD taken from each corner's own supply would take
+ss_cold to 0.972 V. There the 1.2 V block's branch copy in the start-up cell runs out of
+headroom, the sense sees the npn off and kicks again, and the outputs settle at 11.2 uA
+instead of 9.13 uA (24 % in the testbench's first form). The block is specified from 1.08
+V, so the supply-step testbench steps over the supply range instead, which at tt are the
+steps of 10 % and 20 %. Covered by the supply_step rows.

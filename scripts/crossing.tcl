@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Crossing run of one testbench
 #
-# usage: tclsh scripts/crossing.tcl ?-core FILE? ?-block BLOCK? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?
+# usage: tclsh scripts/crossing.tcl ?-core FILE? ?-block BLOCK? ?-rf SCALE? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?
 # Runs benches/BENCH.sp on transistors at a pairing of MOS corner, passive corner,
 # temperature and supply that the locked corners leave out. FILE is the netlist of
 # sbg_core, relative to the project root, by default the extraction that
@@ -11,16 +11,18 @@
 # Every other cell with a layout key in that configuration runs from its extraction in
 # build/extracted/, which `make extract` writes.
 # SEED picks the kit's mismatch models; LOAD_W and LOAD_L resize the next-stage load diode.
+# SCALE lengthens every rppd segment of the output bank's gate filter Rf by that factor.
 
-set usage "usage: crossing.tcl ?-core FILE? ?-block BLOCK? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
+set usage "usage: crossing.tcl ?-core FILE? ?-block BLOCK? ?-rf SCALE? NAME BENCH PROCESS PASSIVES TEMP VDD VDD_CTL ?SEED? ?LOAD_W LOAD_L?"
 set extracted build/extracted/sbg_core.spice
 set core $extracted
 set block skybiasgen
+set rf ""
 
 # Take the leading options
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
-    if {$option ni {-core -block} || [llength $argv] < 2} {
+    if {$option ni {-core -block -rf} || [llength $argv] < 2} {
         puts stderr "crossing.tcl: bad option $option\n$usage"
         exit 2
     }
@@ -29,6 +31,10 @@ while {[string match -* [lindex $argv 0]]} {
 }
 if {$block ni {skybiasgen skybiasgen_hv}} {
     puts stderr "crossing.tcl: no block $block\n$usage"
+    exit 2
+}
+if {$rf ne "" && (![string is double -strict $rf] || $rf <= 0)} {
+    puts stderr "crossing.tcl: -rf takes a positive factor, not $rf\n$usage"
     exit 2
 }
 if {[llength $argv] < 7} {
@@ -41,7 +47,7 @@ if {$seed eq "-"} {set seed ""}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 set models $pdk/libs.tech/ngspice/models
-set run_dir $root/build/crossings/$block/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}]
+set run_dir $root/build/crossings/$block/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}][expr {$rf ne "" ? "-rf$rf" : ""}]
 set run "crossing $block $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]"
 
 # Read a file whole
@@ -109,6 +115,40 @@ foreach cell $cells {
     lappend netlists $path
 }
 set drawn_label [expr {[llength $drawn] ? " [join $drawn ,]=extracted" : ""}]
+
+# Scale Rf in a copy of the output bank's netlist
+# Every rppd of the bank is a segment of Rf, and a bank with none fails the run.
+if {$rf ne ""} {
+    set bank [expr {$block eq "skybiasgen" ? "sbg_outbank" : "sbg_outbank_hv"}]
+    set index [lsearch -glob $netlists */$bank.spice]
+    if {$index < 0} {
+        puts stderr "$run: no netlist of $bank to scale"
+        exit 1
+    }
+    set segments 0
+    set scaled {}
+    foreach line [split [slurp [lindex $netlists $index]] \n] {
+        if {[regexp -nocase {\srppd\s} $line]} {
+            if {![regexp -nocase {(\sl=)([0-9.]+)u} $line -> key length]} {
+                puts stderr "$run: no length in the Rf line \"$line\""
+                exit 1
+            }
+            regsub -nocase {\sl=[0-9.]+u} $line " l=[format %.4f [expr {$length * $rf}]]u" line
+            incr segments
+        }
+        lappend scaled $line
+    }
+    if {$segments == 0} {
+        puts stderr "$run: $bank has no rppd segment to scale"
+        exit 1
+    }
+    file mkdir $run_dir
+    set f [open $run_dir/$bank.spice w]
+    puts $f [join $scaled \n]
+    close $f
+    lset netlists $index $run_dir/$bank.spice
+    append drawn_label " Rf=${rf}x$segments"
+}
 set limits [slurp $root/signoff/$block.limits.toml]
 if {![regexp -line {vdd_min = ([0-9.]+), vdd_max = ([0-9.]+)} $limits -> vdd_min vdd_max]} {
     puts stderr "$run: signoff/$block.limits.toml gives no supply range"

@@ -13,6 +13,7 @@ proc stop {message} {
 # Check the library and every case file
 set case_files {
     settle_rise.txt settle_fall.txt two_wakes.txt cubic.txt average.txt span.txt line_fit.txt
+    excursion.txt
     repeated_x.txt errors.txt garbled.txt header.txt nan.txt short_row.txt empty.txt
 }
 if {![file isfile $library]} {
@@ -337,6 +338,39 @@ case error_last "errors 0 0 -1 5 % read 5 %, the last" {
 }
 case error_lengths "lists of 4 and 3 values raise an error" {
     raises {measure::worst_error_pct {1 2 3 4} {1 2 3}} "*lists of 4 and 3 values*"
+}
+
+# excursion about a final value
+proc excursion {column expected {from 0} {to 5}} {
+    set columns [table excursion.txt 4]
+    near [measure::excursion_pct [lindex $columns 0] [lindex $columns $column] $from $to 1.0] $expected 1e-9
+}
+case excursion_dip_first "a dip of 20 % before a bump of 10 % reads 20 %" {
+    excursion 1 20.0
+}
+case excursion_bump_last "a bump of 10 % before a dip of 20 % reads 20 %" {
+    excursion 2 20.0
+}
+case excursion_bump_first "a bump of 30 % before a dip of 10 % reads 30 %, above the final value" {
+    excursion 3 30.0
+}
+case excursion_window "the first column from 3 to 5 reads only the bump of 10 %" {
+    excursion 1 10.0 3 5
+}
+case excursion_relative "the first column over a final value of 0.5 reads 120 %, its 1.1 against 0.5" {
+    set columns [table excursion.txt 4]
+    near [measure::excursion_pct [lindex $columns 0] [lindex $columns 1] 0 5 0.5] 120.0 1e-9
+}
+case excursion_zero_final "a final value of zero raises an error" {
+    set columns [table excursion.txt 4]
+    raises {measure::excursion_pct [lindex $columns 0] [lindex $columns 1] 0 5 0.0} "*zero or not a number*"
+}
+case excursion_no_samples "a window between samples raises an error" {
+    set columns [table excursion.txt 4]
+    raises {measure::excursion_pct [lindex $columns 0] [lindex $columns 1] 2.2 2.8 1.0} "*no samples*"
+}
+case excursion_garbled "a value that is not a number raises an error" {
+    raises {measure::excursion_pct {0 1 2} {1.0 x 1.0} 0 2 1.0} "*not a number*"
 }
 
 # Sum up, and fail on any miss that tests/misses does not list
