@@ -8,6 +8,11 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# Run KLayout in a temporary folder of its own
+# The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
+# two builds at once (the planted faults') can delete each other's files.
+klayout = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz $(1); status=$$?; rm -rf $$tmp; exit $$status
+
 .PHONY: all wakeup netlists gds extract figures plots test crossings crossings-hv rf-spread clean
 
 # Run the wake-up testbench at the typical corner
@@ -27,10 +32,10 @@ BLOCKS := $(patsubst scripts/draw_%.py,%,$(wildcard scripts/draw_*.py))
 gds: $(BLOCKS:%=build/gds/sbg_%.gds)
 
 build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
-	$(KLAYOUT) -zz -rd out=$@ -r scripts/draw_core.py
+	$(call klayout,-rd out=$@ -r scripts/draw_core.py)
 
 build/gds/sbg_%.gds: scripts/draw_%.py scripts/sbg_draw.py
-	$(KLAYOUT) -zz -rd out=$@ -r $<
+	$(call klayout,-rd out=$@ -r $<)
 
 # The start-up and output bank scripts check their rows against the schematics
 build/gds/sbg_startup.gds: circuits/sbg_startup.spice
@@ -40,7 +45,7 @@ build/gds/sbg_outbank.gds: circuits/sbg_outbank.spice
 figures: $(BLOCKS:%=doc/sbg_%.png)
 
 doc/sbg_%.png: build/gds/sbg_%.gds scripts/render_block.py
-	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r scripts/render_block.py
+	$(call klayout,-rd gds=$< -rd png=$@ -r scripts/render_block.py)
 
 # Plot the datasheet's curves of both blocks from their last sign-off runs, installing gnuplot where it is missing
 plots:

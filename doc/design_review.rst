@@ -399,3 +399,120 @@ blocks were drawn to it. Its five cases and what now covers each:
 While drawing, the branch copy moved from four fingers of 4/4 um to two of 8/4 um to
 match MA's finger width (doc/failures.rst). The blocks, their ports and the plan's
 floorplans are otherwise as planned, so no further review was made.
+
+Review of the output line filter
+--------------------------------
+
+Every wake overshot (1.18 to 1.36 times the final current in the 1.2 V block, 1.82 to
+1.88 in the variant), so the plan gained a low-pass filter on the output units' gates,
+VGO behind Rf with Cf to VDD, in both output banks. A reviewer with the specification,
+the plan, the kit notes and the landed project tried it on the schematics and found the
+cases below. The numbers in the middle column are the reviewer's trials. The rows are
+those of ``signoff/skybiasgen.toml`` and ``signoff/skybiasgen_hv.toml``, and the
+crossing runs and the Rf spread are recorded in ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A stronger kick behind the filter. The variant at ss_cold with a kick of 36 units and
+       Rf of 13 segments fired the kick every 260 ns and woke in 6.99 us, because the units'
+       gates no longer damped VG at the kick's speed. wakeup_peak passed at 1.17 on the
+       oscillation's mean.
+     - high
+     - Each bank keeps a cap_cmim on VG equal to the gates it moved behind Rf, 1.0 pF in
+       the 1.2 V block and 1.7 pF in the variant. The variant's kick is 40 units.
+     - wakeup, wakeup_imbalance and wakeup_peak of both blocks at every corner, the
+       ripple check of the wakeup testbench, and the crossings
+   * - 22
+     - The time constant window. With 22 segments (154 ns) the 1.2 V block woke in 1.10 to
+       1.23 us, because VGO must come within about 1 mV of its rest and the gate charge
+       behind Rf flows back into VG after the pre-pull. The variant's wake is not monotonic
+       in the time constant.
+     - medium
+     - 27 ns in the 1.2 V block (15.7 kOhm, 0.7 pF) and 54 ns in the variant (11.5 kOhm,
+       3 pF), each chosen with runs of the whole block at the three corners. The plan's
+       60 ns in the 1.2 V block needs 2 pF of Cf with Rf under 20 kOhm, which hangs on VG
+       below the filter's pole and slowed the wake to 1.06 us (doc/failures.rst). The
+       variant's OTA drives twice the output current for the same reason.
+     - wakeup of both blocks; ``make rf-spread`` with Rf 15 % either way
+   * - 23
+     - Noise from Rf. VG's noise is a flat floor near 57 nV/rtHz from 10 kHz to 1 MHz, and
+       15 segments raised IOUT0's noise at 100 kHz by 24 %.
+     - medium
+     - Rf is 15.7 kOhm in the 1.2 V block and 11.5 kOhm in the variant, where VG's floor
+       is lower. On the extractions IOUT0's noise at 100 kHz rose by 2.8 to 4.0 % in the
+       1.2 V block and fell or rose by at most 4.0 % in the variant, and every other
+       frequency of the four fell or rose by less.
+     - the noise testbench of both blocks at every corner, before and after, in
+       doc/datasheet.md
+   * - 24
+     - outbank_settle stops measuring. Its testbench took the final value 450 to 500 ns
+       after the step, so a slow filter read too fast.
+     - medium
+     - The testbench runs 2 us and takes the final value as the mean of the last 200 ns.
+       The limit stays at 500 ns.
+     - outbank_settle at every corner
+   * - 25
+     - Supply steps. With the filter the 1.2 V outputs took 0.41 to 0.50 us to come back
+       within 1 % after steps over 1.08 to 1.32 V with 100 ns edges, and the variant's
+       outputs moved by about half their current through a step of 10 % of VDD.
+     - low
+     - The variant's kick resistor, which hangs from VG, sits in an NWell on VDD. Over the
+       substrate its 400 fF held VG back from VDD (doc/failures.rst). The supply-step
+       testbench steps VDD over the supply range at every corner.
+     - supply_step_excursion and supply_step_recovery of both blocks; the crossings
+
+The reviewer found that power-down current, the phase margin, PD pulses of 50 ns, the
+start-up on a VDD ramp and gate leakage through Rf held with the filter.
+
+A second reviewer, with the specification, the plan and a description of the filter as
+built (the sizes above, the variant's kick of 40 units in an NWell, its OTA's doubled
+output branches and the supply-step testbench), rebuilt both loops from the plan's sizes
+and the kit's models, without the start-up cells, and reported two faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Rf's noise between the listed frequencies. In the reviewer's rebuilt 1.2 V loop,
+       with an OTA of guessed sizes, VG's floor dips to 44 to 46 nV/rtHz from 250 to
+       630 kHz, and IOUT0's noise there rose by up to 5.4 % at tt, 6.2 % at ss_cold and
+       6.8 % at ff MOS with worst-case passives at 0 C, and 7.0 % with Rf 15 % long.
+     - medium
+     - None in this change. The reviewer's fix (two segments and 1.6 pF) woke the 1.2 V
+       block in 1.04 us at ff_hot on the schematic bank. The noise testbench writes the
+       whole spectrum, and the datasheet gives the worst change from 1 kHz to 10 MHz at
+       each corner on the extractions.
+     - the noise testbench at every corner, before and after, in doc/datasheet.md
+   * - 31
+     - Loop bandwidth under the budget. The filter adds about 1.7 pF to VG below 6 MHz,
+       so the 1.2 V loop crosses under the plan's 2 MHz at ff_hot and at the crossings,
+       and the variant's under its 1.5 MHz at ff_hot and the crossings in the reviewer's
+       loop. The change gave no wake-up time at the crossings.
+     - low
+     - The budget is a means to the wake-up time, which the rows hold at every corner
+       (0.56 to 0.78 us and 0.52 to 0.77 us). The loop crosses at 1.1 to 1.3 MHz in the
+       1.2 V block with 78 deg, and the 1.2 V OTA is unchanged.
+     - wakeup, wakeup_imbalance and phase_margin rows; the crossings and ``make
+       rf-spread``
+
+The second reviewer also found these held: the rppd model passes no current to its body
+and changes its resistance by 1.5 ppm/V with it, Rf stays under 20 kOhm at ss_cold
+(17.2 kOhm, 19.8 kOhm with 15 % more), the kick of 40 units carries 7.2 to 12.0 uA and
+the pre-pull 50 to 73 uA, the variant's OTA keeps at least 0.37 V across its mirrors and
+0.46 V across its PMOS output at every corner and crossing, with 0.03 to 0.07 mV of
+systematic offset, VGO returns to VDD within 80 ns of PD rising, and the filter adds no
+leakage path.

@@ -453,3 +453,14 @@ headroom, the sense sees the npn off and kicks again, and the outputs settle at 
 instead of 9.13 uA (24 % in the testbench's first form). The block is specified from 1.08
 V, so the supply-step testbench steps over the supply range instead, which at tt are the
 steps of 10 % and 20 %. Covered by the supply_step rows.
+
+Planted faults built at once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In one `signoff run signoff/skybiasgen.toml`, the build of the planted fault
+swapped_sense_inputs stopped in draw_core.py with a PCell that the kit's library could not
+make, because /tmp/via_stack_code_pre.py had gone. The kit's PCell library writes each
+preprocessed module under a fixed name in the temporary folder and deletes it after
+loading, so the two faults' `make -B gds`, run at once, raced on it. Every KLayout run of
+the Makefile now has a temporary folder of its own. Covered by the faults check of
+signoff/skybiasgen.toml.

@@ -11,7 +11,9 @@ NMOS-input OTA forces the branch nodes VA and VB equal through a PMOS mirror, so
 branch carries dVBE/Ra plus VBE/Rb. Zero current is a second stable state, so a start-up
 cell kicks VG down at every wake and on a VDD ramp, senses when the npn conduct, and
 then lets go. Each block's OTA pair is a little unequal on purpose, which trims the
-outputs' drift to 0.16 % at most in the 1.2 V block and 0.20 % in the variant.
+outputs' drift to 0.16 % at most in the 1.2 V block and 0.21 % in the variant. The
+output units' gates sit behind a short RC filter from VG, so the outputs do not follow
+VG's overshoot in a wake.
 
 ```
   PD ──► sbg_startup ──────────────┐ VG (kick, power-down pull-up)
@@ -62,7 +64,7 @@ Both blocks have the same ports.
 | sbg_ota | INP INN OUT IBN VDD VSS | one-stage OTA, NMOS pair of 80 and 84.8 um2 (xm2 6 % wider for its drift trim) as a common-centroid quad, PMOS load and tail mirror in ABBA rows with end dummies; drawn by scripts/draw_ota.py |
 | sbg_mirror | VG VA VB IBN VDD | MA and MB (16/2 um, two fingers each), MC of half a unit into IBN, in one row D A B C B A D, 1 pF cap_cmim from VG to VDD; drawn by scripts/draw_mirror.py |
 | sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, a pre-pull of VG stopped by a VG detector, kick through 80 rppd units; drawn by scripts/draw_startup.py |
-| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, two fingers each in one row D 0 1 2 3 3 2 1 0 D; drawn by scripts/draw_outbank.py |
+| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, two fingers each in one row D 0 1 2 3 3 2 1 0 D, their gates on VGO behind Rf (three rppd segments of 1/20 um, 15.7 kOhm) with Cf (0.7 pF cap_cmim) to VDD, and 1.0 pF cap_cmim from VG to VDD in place of the moved gates; drawn by scripts/draw_outbank.py |
 | skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
 | skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them (from the floorplan in doc/datasheet.md), with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
@@ -70,10 +72,10 @@ The 3.3 V variant shares sbg_core and has blocks of its own.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of about 160 um2 a device (xm1 1.5 % wider for its drift trim) behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, PMOS output mirror, clamps for overload |
+| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of about 160 um2 a device (xm1 1.5 % wider for its drift trim) behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, the mirrors at 1.6 times the loads' current, PMOS output mirror, clamps for overload |
 | sbg_mirror_hv | VG VA VB TAIL VDD | MA and MB (64/2 um in eight fingers), MC of half a unit into TAIL, 1 pF cap_cmim from VG to VDD |
-| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick through 108 rppd units |
-| sbg_outbank_hv | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four thick-oxide units equal to MA, dummies at both ends |
+| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick through 40 rppd units in an NWell on VDD |
+| sbg_outbank_hv | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four thick-oxide units equal to MA, dummies at both ends, their gates on VGO behind Rf (two rppd segments of 1/22 um, 11.5 kOhm) with Cf (3.0 pF) to VDD, and 1.7 pF from VG to VDD |
 | skybiasgen_hv | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_hv_open with its loop closed |
 | skybiasgen_hv_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and their estimated wire loads, with the loop open between OUT and VG |
 
@@ -82,13 +84,21 @@ cell receives, and the kick is analog, so there is no logic testbench, reset tes
 Icarus, OpenROAD flow or logic fault.
 
 While PD is high, VG is held at VDD and IBN at VSS, so no branch conducts, and the sense
-is reset to "npn off". When PD falls, a pre-pull takes VG to just above the units' threshold and a weak kick
-pulls it on until the npn carry 20 % of
-the branch current, which is 61 % (85 C) to 78 % (0 C) of the final current before any
-mismatch (the release testbench in the run of the Results below), clear of the
-dead zone in which both npn are off and the OTA sees no error. The OTA then settles VB
-onto VA. The same sense asserts the kick at zero current with PD low, so the block also
-starts on a VDD ramp.
+is reset to "npn off". When PD falls, a pre-pull takes VG to just above the units'
+threshold and a weak kick pulls it on until the npn carry 20 % of the branch current,
+which is 61 % (85 C) to 78 % (0 C) of the final current before any mismatch (the release
+testbench in the run of the Results below), clear of the dead zone in which both npn are
+off and the OTA sees no error. The OTA then settles VB onto VA. The same sense asserts the
+kick at zero current with PD low, so the block also starts on a VDD ramp.
+
+VG overshoots its rest after the kick lets go, because VA and the replica's tap lag the
+branch current by 40 to 50 ns. The output units follow VG only through their gate
+filter (27 ns in the 1.2 V block, 54 ns in the variant), so the outputs peak at 1.03
+times their final current at most in the 1.2 V block and 1.31 in the variant, against
+1.36 and 1.88 without it. Below the filter's pole its capacitance hangs on VG, so each
+bank carries a cap_cmim on VG in place of the gates that it moved, and the variant's
+OTA drives its output with twice the current it had, to keep the loop near 1.5 MHz.
+No DC current flows in Rf, so the filter leaves accuracy, drift and mismatch alone.
 
 ## Layout
 
