@@ -13,13 +13,12 @@ xmo3 IOUT3 VGO VDD VDD sg13_lv_pmos w=15.1u l=2u ng=1
 * Rf of 15.7 kOhm adds under 5 % to VG's noise floor at 100 kHz. A larger Cf loads VG below
 * the filter's pole and slows the loop: 2 pF for 60 ns woke in 1.06 us.
 * The segments sit in the bank's NWell, so their body is VDD.
+* VG gets no capacitor in place of the moved gates. The 1 pF of the mirror and the filter
+* itself damp the kick's ring, and 1 pF more slowed the wake to 1.16 us at ss MOS and 85 C.
 xrf1 VG rf_2 VDD rppd w=1u l=20u
 xrf2 rf_2 rf_3 VDD rppd w=1u l=20u
 xrf3 rf_3 VGO VDD rppd w=1u l=20u
 xcf VGO VDD cap_cmim w=21.6u l=21.6u
-
-* 1.0 pF on VG in place of the gates moved behind Rf, which damped the kick's ring and tied VG to VDD
-xcg VG VDD cap_cmim w=25.8u l=25.8u
 
 * end dummies, off
 xmdl VDD VDD VDD VDD sg13_lv_pmos w=7.55u l=2u ng=1

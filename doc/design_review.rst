@@ -426,8 +426,10 @@ crossing runs and the Rf spread are recorded in ``doc/crossings.rst``.
        gates no longer damped VG at the kick's speed. wakeup_peak passed at 1.17 on the
        oscillation's mean.
      - high
-     - Each bank keeps a cap_cmim on VG equal to the gates it moved behind Rf, 1.0 pF in
-       the 1.2 V block and 1.7 pF in the variant. The variant's kick is 40 units.
+     - The variant's bank keeps a cap_cmim of 1.7 pF on VG, equal to the gates it moved
+       behind Rf, and its kick is 40 units. The 1.2 V bank has none, because with it the
+       wake took 1.16 us at the crossing ss_hot, and the runs at every corner and crossing
+       show its weaker kick settling without it.
      - wakeup, wakeup_imbalance and wakeup_peak of both blocks at every corner, the
        ripple check of the wakeup testbench, and the crossings
    * - 22

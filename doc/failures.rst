@@ -412,8 +412,14 @@ Below the filter's pole everything on VGO hangs on VG, so Cf slows the loop as m
 it would on VG itself. With Rf held near 20 kOhm for its noise, a time constant of 60 ns
 needs about 2 pF of Cf, and the 1.2 V block then woke in 1.06 us at tt (20.6 kOhm and
 1.9 pF; 13.8 kOhm and 3.35 pF with 1.0 pF on VG took 1.46 us). The bank now has 15.7 kOhm
-and 0.7 pF, about 27 ns with the units' gates, which holds the peak to 1.03 and the wake to
-0.78 us. Covered by the wakeup and wakeup_peak rows.
+and 0.7 pF, about 27 ns with the units' gates. Covered by the wakeup and wakeup_peak rows.
+
+The bank first also carried 1.0 pF from VG to VDD in place of the moved gates. With it
+the wake took 1.16 us at the crossing ss_hot (ss MOS, best-case passives, 85 C, 1.08 V)
+and 1.00 us at ff_hot_low, against 0.61 and 0.52 us before the filter. Without it the
+same crossings wake in 0.84 and 0.69 us on the schematic bank, and the mirror's 1 pF and
+the filter's resistance to VDD above its pole damp the ring after the kick. Covered by
+the wakeup and wakeup_imbalance rows and the crossings.
 
 Variant's loop too slow behind the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

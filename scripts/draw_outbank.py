@@ -53,7 +53,7 @@ gate_y = finger_w + 0.6
 vdd_y = ring_top + 0.5
 track_y = {kind: ring_bottom - 1.0 - 1.2 * n for n, kind in enumerate(outputs)}
 
-# Lay out Rf above the ring and a capacitor on each side
+# Lay out Rf above the ring and Cf on the right
 # The segments share the ring's NWell, which is their body on VDD. They run from VG at the
 # top down to VGO next to the gate line, 2 um apart to keep their SalBlocks 0.6 um apart.
 ring_width = 1.0
@@ -62,9 +62,7 @@ segment_y = {"xrf1": ring_top + 6.0, "xrf2": ring_top + 4.0, "xrf3": ring_top + 
 left_end, right_end = segment_x - 0.28, segment_x + segment_l + 0.28
 well_top = segment_y["xrf1"] + 1.0
 band_centre = (track_y[outputs[-1]] - 0.3 + well_top) / 2
-cg_size, cf_size = 25.8, 21.6
-cg_stack_x = ring_left - 1.4
-cg_x, cg_y = cg_stack_x - 2.1 - cg_size, band_centre - cg_size / 2
+cf_size = 21.6
 cf_stack_x = ring_right + ring_width + 1.4
 cf_x, cf_y = cf_stack_x + 2.1, band_centre - cf_size / 2
 tie_y = ring_bottom + 1.0
@@ -133,10 +131,10 @@ box("Metal1", right_end - 0.15, vgo_y - 0.25, vgo_x, vgo_y + 0.25)
 via(vgo_x, vgo_y, "Metal1", "Metal2")
 box("Metal2", vgo_x - 0.25, gate_y, vgo_x + 0.25, vgo_y)
 
-# Run VG from Rf out to Cg
+# Run VG from Rf out to the cell's left edge
 vg_y = segment_y["xrf1"]
-box("Metal1", cg_stack_x, vg_y - 0.25, left_end, vg_y + 0.25)
-drawing.label("Metal1", "VG", ring_left, vg_y)
+box("Metal1", ring_left, vg_y - 0.25, left_end, vg_y + 0.25)
+drawing.label("Metal1", "VG", ring_left + 0.3, vg_y)
 
 
 # Reach a capacitor's top plate through a stack beside it
@@ -152,13 +150,6 @@ def bottom_plate_tie(stack_x, ring_x, plate_x):
     via(stack_x, tie_y, "Metal1", "Metal5")
     box("Metal5", stack_x, tie_y - 0.5, plate_x, tie_y + 0.5)
 
-
-# Place Cg on the left, top plate on VG
-cg = drawing.pcell("cmim", w=f"{cg_size}u", l=f"{cg_size}u")
-drawing.place(cg, cg_x, cg_y)
-via(cg_stack_x, vg_y, "Metal1", "Metal5")
-top_plate_strap(cg_stack_x, vg_y, cg_x + cg_size - 1.5)
-bottom_plate_tie(cg_stack_x, ring_left + 0.5, cg_x + cg_size)
 
 # Place Cf on the right, top plate on VGO
 cf = drawing.pcell("cmim", w=f"{cf_size}u", l=f"{cf_size}u")

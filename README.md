@@ -64,7 +64,7 @@ Both blocks have the same ports.
 | sbg_ota | INP INN OUT IBN VDD VSS | one-stage OTA, NMOS pair of 80 and 84.8 um2 (xm2 6 % wider for its drift trim) as a common-centroid quad, PMOS load and tail mirror in ABBA rows with end dummies; drawn by scripts/draw_ota.py |
 | sbg_mirror | VG VA VB IBN VDD | MA and MB (16/2 um, two fingers each), MC of half a unit into IBN, in one row D A B C B A D, 1 pF cap_cmim from VG to VDD; drawn by scripts/draw_mirror.py |
 | sbg_startup | PD VG VA IBN VDD VSS | PD buffer, power-down pulls, half-unit branch copy into a replica of two Rb, comparator with a rail-to-rail second stage, a pre-pull of VG stopped by a VG detector, kick through 80 rppd units; drawn by scripts/draw_startup.py |
-| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, two fingers each in one row D 0 1 2 3 3 2 1 0 D, their gates on VGO behind Rf (three rppd segments of 1/20 um, 15.7 kOhm) with Cf (0.7 pF cap_cmim) to VDD, and 1.0 pF cap_cmim from VG to VDD in place of the moved gates; drawn by scripts/draw_outbank.py |
+| sbg_outbank | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four PMOS units at 15.1/16 of MA's width, two fingers each in one row D 0 1 2 3 3 2 1 0 D, their gates on VGO behind Rf (three rppd segments of 1/20 um, 15.7 kOhm) with Cf (0.7 pF cap_cmim) to VDD; drawn by scripts/draw_outbank.py |
 | skybiasgen | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_open with its loop closed |
 | skybiasgen_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them (from the floorplan in doc/datasheet.md), with the loop open between the OTA output (OUT) and VG; skybiasgen ties the two, and the loop testbench probes between them |
 
@@ -95,9 +95,12 @@ VG overshoots its rest after the kick lets go, because VA and the replica's tap 
 branch current by 40 to 50 ns. The output units follow VG only through their gate
 filter (27 ns in the 1.2 V block, 54 ns in the variant), so the outputs peak at 1.03
 times their final current at most in the 1.2 V block and 1.31 in the variant, against
-1.36 and 1.88 without it. Below the filter's pole its capacitance hangs on VG, so each
-bank carries a cap_cmim on VG in place of the gates that it moved, and the variant's
-OTA drives its output with twice the current it had, to keep the loop near 1.5 MHz.
+1.36 and 1.88 without it. Below the filter's pole its capacitance hangs on VG and slows
+the loop, so the variant's OTA drives its output with twice the current it had, to keep
+the loop near 1.5 MHz. The variant's bank also carries 1.7 pF on VG in place of the gates
+that it moved, which damps the ring after its stronger kick. The 1.2 V bank carries none,
+because the mirror's 1 pF and the filter damp its weaker kick, and 1 pF more slowed its
+wake past 1 us at the crossings.
 No DC current flows in Rf, so the filter leaves accuracy, drift and mismatch alone.
 
 ## Layout
@@ -142,18 +145,15 @@ Each script draws its block's devices, wires and well or substrate ties, labels 
 on metal, and checks its own placement map before it writes the GDS. scripts/sbg_draw.py
 holds the few helpers that they share (a box, a via stack, a gate contact, a label).
 Sizes and wiring are the figures NAME.area_um2 and NAME.wiring_fF of `signoff run
-signoff/sbg_blocks.toml` in the `.ci/run` on a clean clone of commit c064a42, and so are
-the block rows below but outbank_settle. That row's settling is now timed by
-benches/post.tcl with the project's measure::settle_time, and its figures come from
-`signoff sim signoff/sbg_blocks.toml block_outbank` at each corner after that change
-(5.02, 6.88 and 4.06 ns before, from ngspice's meas).
+signoff/sbg_blocks.toml` in the run of the Results below, and so are the block rows. The
+mirror, OTA and start-up cell read as they did before the output filter was drawn.
 
 | Cell | Size | Area | Wiring | Arrangement | Own check before writing |
 |---|---|---|---|---|---|
 | sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | 39.9 fF | fingers of 8/2 um in one row D A B C B A D inside an ntap ring on VDD, gates on a Metal2 VG line, each drain net on its own Metal3 track; the 1 pF cap_cmim beside the row | two fingers each of MA and MB, one of MC, a dummy at each end, one centroid for MA, MB and MC |
 | sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | 108.1 fF | the input pair as a quad (xm1 xm2 over xm2 xm1), the tail mirror and the PMOS load each as an ABBA row with end dummies, an ntap over the load, a ptap ring | finger counts, and one centroid for each pair (the quad in both axes) |
 | sbg_startup | 197.57 by 107.66 um | 21270 um2 | 837.8 fF | the eighteen long kick segments in a row at the left, then the keep row, the NMOS and PMOS rows facing one channel, and a band with the eight short kick segments and the 32 replica segments, each resistor row with a dummy at each end; rows end at Metal4 columns on the right, and taps sit about every 35 um | fingers and segments against the schematic, the tap's halves side by side, one centroid for the comparator pair and for its load, and no two nets' drops meeting in a channel |
-| sbg_outbank | 39.36 by 18.09 um | 712.0 um2 | 44.5 fF | fingers of 7.55/2 um in one row D 0 1 2 3 3 2 1 0 D inside an ntap ring, gates on a Metal2 VG line, each output on its own Metal3 track | two fingers of each output, a dummy at each end, every output's centroid on the row's centre |
+| sbg_outbank | 94.48 by 27.00 um | 2551.0 um2 | 81.7 fF | fingers of 7.55/2 um in one row D 0 1 2 3 3 2 1 0 D inside an ntap ring, gates on a Metal2 VGO line out to Cf at the right, each output on its own Metal3 track; Rf's three segments above the row in the ring's NWell, Cg on VG at the left | two fingers of each output, a dummy at each end, every output's centroid on the row's centre, and Rf's segments against the schematic |
 
 | sbg_mirror | sbg_ota | sbg_outbank |
 |---|---|---|
@@ -182,12 +182,14 @@ wake-up or loop budget.
 | ota_phase_margin | OTA phase margin into 2 pF of mirror gates | at least 60 deg (the loop's target) | 76.6 deg | 76.8 deg | 76.9 deg |
 | mirror_slew | VG falls 100 mV under the OTA tail's 5 uA | 300 ns (OTA slew) | 33.7 ns | 35.1 ns | 32.2 ns |
 | startup_kick_release | VA falls 10 % below the tap, to the kick gate through VDD/2 | 150 ns (kick to the sensed npn current) | 21.2 ns | 21.9 ns | 21.9 ns |
-| outbank_settle | worst output to 1 % after a 20 mV step of VG | 500 ns (loop settling) | 5.01 ns | 6.87 ns | 4.05 ns |
+| outbank_settle | worst output to 1 % after a 20 mV step of VG, through the filter, against the mean of the last 200 ns of 2 us | 500 ns (loop settling) | 77.9 ns | 94.3 ns | 62.6 ns |
 
 All four rows hold with a wide margin, and the wiring moves them little. On the
 schematics (`signoff sim` of each testbench at tt, with the layout keys of
-signoff/sbg_blocks.toml emptied in a copy of the tree) they read 76.9 deg, 33.75 ns,
-14.2 ns and 5.06 ns. The start-up cell's release delay moves most, with its 838 fF of wiring.
+signoff/sbg_blocks.toml emptied in a copy of the tree of c064a42) they read 76.9 deg,
+33.75 ns, 14.2 ns and 5.06 ns, the last for the bank before its filter. The start-up
+cell's release delay moves most, with its 838 fF of wiring. The output bank's settling is
+its filter's time constant, about 4.6 of them to 1 %.
 The planted fault outbank_row_off_centroid types the output row as 0 0 1 1 2 2 3 3, and
 the script's own check stops it before a GDS is written.
 
@@ -199,10 +201,9 @@ sbg_startup and sbg_outbank as extracted), with the top's estimated loads betwee
 The rows of signoff/skybiasgen_hv.toml simulate the extracted core with the variant's
 other four blocks as schematics. core_current is the drawn core alone in
 signoff/sbg_core.toml, and the four block rows above are in signoff/sbg_blocks.toml.
-Every figure comes from the `.ci/run` on a clean clone of commit c064a42, in which
-sbg_blocks, sbg_core and skybiasgen ended in SIGNOFF PASS and skybiasgen_hv in SIGNOFF
-OPEN with its wakeup_peak row pending. doc/datasheet.md holds the same figures with the
-crossings, the noise and the model's coefficients.
+Every figure comes from `make test` (the test command of `.ci/run`) on a clean clone of
+commit 4816051, in which all four configurations ended in SIGNOFF PASS. doc/datasheet.md
+holds the same figures with the crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of both block configurations
 "schematic", although the netlists of every run of the 1.2 V configuration are the five
@@ -217,34 +218,47 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 |---|---|---|---|---|
 | Core reference current (core_current), core alone | 8.5 to 11.5 uA | 9.995 uA | 9.136 uA | 11.02 uA |
 | Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.49 us | 0.63 us | 0.43 us |
-| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.27 | 1.36 | 1.18 |
-| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.038 % | 0.157 % | 0.118 % |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.56 us | 0.78 us | 0.73 us |
+| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.006 | 1.026 | 1.000 |
+| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.038 % | 0.157 % | 0.117 % |
 | Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.43 % | 0.52 % | 0.23 % |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0113 | | |
-| Phase margin (phase_margin) | 50 deg | 66.5 deg | 66.1 deg | 68.2 deg |
+| Supply steps over 1.08 to 1.32 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 5.63 % | 5.94 % | 5.14 % |
+| Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.27 us | 0.27 us | 0.28 us |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0102 | | |
+| Phase margin (phase_margin) | 50 deg | 77.7 deg | 78.1 deg | 77.8 deg |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 60.8 nA |
 | Active current less outputs (active_current) | 50 uA at tt | 40.1 uA | | |
 | Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
 | Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.7 % | 56.8 % | 56.8 % |
 | Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.6 % | 84.6 % | 83.5 % |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.63 us | |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.80 us | |
 | Imbalance applied in that wake, MB against MA over every finger (imbalance_applied, own row) | at least 2.1 % | | 2.74 and 2.80 % | |
-| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0008 % | 0.0005 % | 0.0004 % |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0007 % | 0.0005 % | 0.0004 % |
 | Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.039 % | 0.157 % | 0.118 % |
 | Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
 | Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0006 | 0.0001 | 0.0005 |
 
-The stretch wakeup_peak_low (1.2) is missed at tt and ss_cold. The planted faults are
-caught: swapped_sense_inputs (the comparator's inputs swapped in the schematic and in
-the layout script) on iout_typ at 12.32 uA, wide_output_units (output fingers of 8.3 um
-in both) on model_iout_typ at 10.96 uA, and one_finger_shifted (the imbalanced wake
-shifting one finger of each device) on imbalance_applied at 1.37 %.
+Every stretch row is met. The planted faults are caught: swapped_sense_inputs (the
+comparator's inputs swapped in the schematic and in the layout script) on iout_typ,
+wide_output_units (output fingers of 8.3 um in both) on model_iout_typ, and
+one_finger_shifted (the imbalanced wake shifting one finger of each device) on
+imbalance_applied.
+
+Against the run of commit c064a42, before the output filter, only the wake and the rows
+that the filter moves have changed: the wake-up took 0.49, 0.63 and 0.43 us and peaked at
+1.27, 1.36 and 1.18, the imbalanced wake took 0.63 us, the phase margin read 66.5,
+66.1 and 68.2 deg, and supply steps moved IOUT0 by 6.0 to 6.7 % for 0.18 to 0.20 us (the
+supply-step testbench on the tree of d1c5df6). The filter's capacitance hangs on VG below its pole, so the loop now
+crosses at 1.10 to 1.30 MHz (loop testbench) and settles a little slower. The mismatch
+moved from 0.0113 to 0.0102 because the bank's new devices change what the fixed seeds
+draw. The other figures moved in their last digit at most (the drift at ff_hot from 0.118
+to 0.117 %, the model's error at tt from 0.0008 to 0.0007 %).
 
 ### What moved between the schematic blocks and their extractions
 
-Against the run with the four blocks as schematics (clean clone of 05678fa, whose
-figures equal those of bb4f37c), row by row:
+When the four blocks were first drawn, the run on their extractions (clean clone of
+c064a42, before the output filter) moved against the run with the four blocks as
+schematics (clean clone of 05678fa, whose figures equal those of bb4f37c), row by row:
 
 | Row | Moved by | Why |
 |---|---|---|
@@ -269,35 +283,41 @@ same supply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Core |
 |---|---|---|---|---|---|
-| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.74 us | 0.78 us | 0.75 us | extracted |
-| Peak output current in a wake over its final value (wakeup_peak, own row, pending) | 1.5 (1.2 stretch) | 1.85 | 1.82 | 1.88 | extracted |
-| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.158 % | 0.115 % | 0.203 % | extracted |
-| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0066 % | 0.0084 % | 0.0084 % | extracted |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0125 | | | extracted |
-| Phase margin (phase_margin) | 50 deg | 63.8 deg | 66.7 deg | 68.5 deg | extracted |
-| Power-down current (pd_current) | 100 nA at ff_hot | | | 7.4 nA | extracted |
-| Active current less outputs (active_current) | 50 uA at tt | 38.8 uA | | | extracted |
-| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
+| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.11 uA | extracted |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.64 us | 0.77 us | 0.52 us | extracted |
+| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.19 | 1.14 | 1.31 | extracted |
+| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.159 % | 0.115 % | 0.211 % | extracted |
+| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0066 % | 0.0085 % | 0.0106 % | extracted |
+| Supply steps over 2.97 to 3.63 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 5.42 % | 5.67 % | 5.19 % | extracted |
+| Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.28 us | 0.30 us | 0.27 us | extracted |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0100 | | | extracted |
+| Phase margin (phase_margin) | 50 deg | 70.5 deg | 70.6 deg | 72.5 deg | extracted |
+| Power-down current (pd_current) | 100 nA at ff_hot | | | 9.4 nA | extracted |
+| Active current less outputs (active_current) | 50 uA at tt | 42.8 uA | | | extracted |
+| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.11 uA | extracted |
 | Start-up on a ramp to 2.97 V at ff_hot, PD low (startup_hot_low, own row) | 8.5 to 11.5 uA | | | 11.12 uA | extracted |
 | Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 55.9 % | 56.0 % | 55.9 % | extracted |
 | Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.7 % | 83.8 % | 83.6 % | extracted |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.80 us | | extracted |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.82 us | | extracted |
 | Imbalance applied in that wake, MB against MA (imbalance_applied, own row) | at least 2.1 % | | 2.97 and 3.14 % | | extracted |
-| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0002 % | 0.0001 % | 0.0008 % | extracted |
-| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.158 % | 0.115 % | 0.204 % | extracted |
-| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA | extracted |
-| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0002 | 0.0000 | 0.0009 | extracted |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0001 % | 0.0001 % | 0.0004 % | extracted |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.159 % | 0.115 % | 0.211 % | extracted |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.06 uA | 9.19 uA | 11.11 uA | extracted |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0001 | 0.0000 | 0.0005 | extracted |
 
-The variant's wakeup_peak row stands in signoff/pending: three attempts, recorded in
-doc/attempts/ (the row's out_of_reach) and in doc/failures.rst, did not bring the peak
-under 1.5 with the wake inside 1 us. Every figure of the variant equals that of the run
-on 05678fa but the mismatch, which was 0.0160 there. ngspice draws the mismatch of both
-blocks' netlists before it drops one, so the 1.2 V blocks' new dummies change what each
-fixed seed draws for the variant too. A run of the variant's mismatch testbench with the
-1.2 V circuit files of bb4f37c put back gave 0.0160 again. The planted fault hv_ota_inputs_swapped (the OTA's inputs swapped in
-the top) is caught on iout_typ. The row startup_hot_low keeps the case in which the
-crossing runs found the variant locked at 143 uA.
+The variant's wakeup_peak row is met, so it has left signoff/pending, and its earlier
+attempts stay recorded in doc/attempts/. The stretch of 1.2 is missed at ff_hot (1.31),
+which signoff/pending lists. Against the run of commit c064a42, before the output filter,
+the wake took 0.74 to 0.78 us and peaked at 1.82 to 1.88, supply steps moved IOUT0 by 42
+to 62 % and it came back within 1 % after 0.85 to 0.96 us (the supply-step testbench on
+the tree of d1c5df6), the phase margin read 63.8 to 68.5 deg, the active current 38.8 uA
+and the power-down current 7.4 nA. The OTA's doubled output branches draw 4 uA more
+when active. The mismatch moved from 0.0125
+to 0.0100, because the OTA's and the bank's new devices change what the fixed seeds
+draw. The planted fault hv_ota_inputs_swapped (the OTA's inputs swapped in the top) is
+caught on iout_typ, and hv_filter_shorted (the bank's gate line wired to VG, which shorts
+Rf) on wakeup_peak. The row startup_hot_low keeps the case in which the crossing runs
+found the variant locked at 143 uA.
 
 The crossings that the locked corners leave out are recorded for both blocks in
 doc/crossings.rst.
@@ -329,7 +349,8 @@ On this machine it takes about 17 minutes. `make gds` draws every block into bui
 `make figures` renders each to doc/sbg_NAME.png, and `make extract` writes the extracted
 netlists to build/extracted/. `make crossings` and `make crossings-hv` extract the drawn
 blocks and repeat the recorded crossing runs of each block on them, in about 15 and 20
-minutes. `make plots` draws the datasheet's curves of both blocks into doc/plots from the
+minutes, and `make rf-spread` wakes both blocks at the three corners with the output
+filter's Rf 15 % short and long. `make plots` draws the datasheet's curves of both blocks into doc/plots from the
 last `signoff run` of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml, and installs
 gnuplot where it is missing.
 
@@ -349,9 +370,10 @@ coefficients of both blocks.
 
 ## Measurements and their tests
 
-The settling time, the peak over the final value, the drift and line spans, the fit and
-the model's worst error are measured in Tcl, in benches/measure.tcl. The post script benches/post.tcl of the
-wakeup, wakeup_imbalance, drift and line testbenches and the model testbench use it, and
+The settling time, the peak over the final value, the excursion about a final value, the
+drift and line spans, the fit and the model's worst error are measured in Tcl, in
+benches/measure.tcl. The post script benches/post.tcl of the wakeup, wakeup_imbalance,
+drift, line, supply_step and block_outbank testbenches and the model testbench use it, and
 tests/measure_test.tcl runs it on the signals in tests/cases, each with a known answer,
 unequal values in both orders where a worst is picked, and missing or garbled input. A
 case that fails and is listed in tests/misses is reported as a listed miss and does not
@@ -368,8 +390,8 @@ fail `make test`.
 | scripts/draw_mirror.py, draw_ota.py, draw_startup.py, draw_outbank.py | draw the other four blocks of the 1.2 V block into build/gds/ (KLayout) |
 | scripts/sbg_draw.py | the drawing helpers that those four scripts share |
 | scripts/render_block.py | renders each drawn block's GDS to doc/sbg_NAME.png (KLayout) |
-| scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list |
-| benches/ | ngspice testbenches, one for each transistor row, shared by both blocks |
+| scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list, optionally with the output filter's Rf scaled |
+| benches/ | ngspice testbenches, one for each transistor row, shared by both blocks; supply_step.sp steps VDD over its range while the block is active, and noise.sp writes IOUT0's noise spectrum |
 | benches/fixture.spice, benches/select_*.spice | the block under test with its driver and loads, and the includes by which each configuration picks its block |
 | benches/measure.tcl, benches/post.tcl | the project's measurements, and the post script of the transient testbenches |
 | benches/model.tcl | the model testbench |
