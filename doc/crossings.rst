@@ -95,14 +95,13 @@ runs at the three locked corners in CI.
 3.3 V variant
 -------------
 
-``make crossings-hv`` first ran on the tree of commit 4a70ee6. The table gives the runs on
-the tree of commit 05678fa, after the drift trim and the weaker kick, made with ``make -o
-extract crossings-hv`` beside ``make crossings``, which had just written the extraction.
-All 41 runs ran to their end in 14 min 46 s, and none missed a limit of the
-specification. The peak over the final current is above the 1.5 of the variant's
-wakeup_peak row, which stands pending, in every wake-up run. PD comes from logic of the
-same supply in every run, and the mismatch seeds draw the thick-oxide mismatch models
-too.
+``make crossings-hv`` first ran on the tree of commit 4a70ee6, and again on that of 05678fa
+after the drift trim and the weaker kick. The table gives the runs on the tree of commit
+3c773ee, with the output filter, the kick of 40 units in an NWell and the OTA's doubled
+output branches, whose variant circuits and testbenches equal those of c97cea1. All 43
+runs ran to their end, and none missed a limit of the specification or of an own row.
+PD comes from logic of the same supply in every run, and the mismatch seeds draw the
+thick-oxide mismatch models too.
 
 .. list-table::
    :header-rows: 1
@@ -119,47 +118,48 @@ too.
      - worst case
      - 0 C
      - 3.63 V
-     - wakeup, startup, loop
-     - 9.19 uA, wake-up 0.76 us, peak 2.10; start-up 9.19 uA; phase margin 59.7 deg at 1.63 MHz
+     - wakeup, startup, supply_step, loop
+     - 9.19 uA, wake-up 0.75 us, peak 1.16; start-up 9.19 uA; supply steps 6.05 %, back in 0.29 us; phase margin 68.6 deg at 1.68 MHz
    * - ss_hot
      - ss
      - best case
      - 85 C
      - 2.97 V
-     - wakeup, startup, loop
-     - 11.11 uA, wake-up 0.78 us, peak 1.67; start-up 11.11 uA; phase margin 69.4 deg at 1.24 MHz
+     - wakeup, startup, supply_step, loop
+     - 11.11 uA, wake-up 0.57 us, peak 1.21; start-up 11.11 uA; supply steps 4.90 %, back in 0.27 us; phase margin 73.8 deg at 1.30 MHz
    * - ff_hot_low
      - ff
      - best case
      - 85 C
      - 2.97 V
-     - wakeup, startup
-     - 11.12 uA, wake-up 0.76 us, peak 1.68; start-up 11.12 uA
+     - wakeup, startup, supply_step
+     - 11.12 uA, wake-up 0.57 us, peak 1.20; start-up 11.12 uA; supply steps 5.19 %, back in 0.27 us
    * - load_08
      - tt
      - typical
      - 27 C
      - 3.3 V
      - wakeup, load diode 8/1 um (0.76 V at 10 uA)
-     - 10.07 uA, wake-up 0.74 us, peak 1.86
+     - 10.07 uA, wake-up 0.64 us, peak 1.20
    * - load_13
      - tt
      - typical
      - 27 C
      - 3.3 V
      - wakeup, load diode 1/2.4 um (1.29 V at 10 uA)
-     - 10.05 uA, wake-up 0.75 us, peak 1.83
+     - 10.05 uA, wake-up 0.65 us, peak 1.17
    * - ss_cold_mismatch
      - ss, mismatch models
      - worst case, mismatch models
      - 0 C
      - 2.97 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.88 to 9.49 uA, wake-up 0.79 us and peak 1.86 at the most
+     - every output of every seed 8.94 to 9.47 uA, wake-up 0.79 us and peak 1.16 at the most
 
-The wake-up at ff_cold is 0.76 us, down from 1.22 us with the kick of 36 units, and
-inside the 1 us stretch. The peak there, 2.10, is the variant's highest. The phase margin
-at ff_cold, 59.7 deg, is its lowest, 4.1 deg under the worst locked corner.
+Before the filter the wake-up at ff_cold took 0.76 us and peaked at 2.10, and the phase
+margin there was 59.7 deg at 1.63 MHz, 8.9 deg under today's. The supply steps at the crossings span the supply
+range, as at the locked corners, so they match the locked corners' steps with the MOS
+and passives crossed.
 
 A first pass of the same target, on the blocks before the fix in doc/failures.rst ("Block
 locked at 120 to 160 uA after a VDD ramp at 85 C"), found the startup testbench at

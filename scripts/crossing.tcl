@@ -47,7 +47,8 @@ if {$seed eq "-"} {set seed ""}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 set models $pdk/libs.tech/ngspice/models
-set run_dir $root/build/crossings/$block/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}][expr {$rf ne "" ? "-rf$rf" : ""}]
+# Keep the Rf spread's runs apart, so that `make crossings` and `make rf-spread` can run at once
+set run_dir $root/build/crossings/[expr {$rf ne "" ? "rf_spread/" : ""}]$block/$name/$bench[expr {$seed ne "" ? "-$seed" : ""}][expr {$rf ne "" ? "-rf$rf" : ""}]
 set run "crossing $block $name $bench[expr {$seed ne "" ? " seed $seed" : ""}]"
 
 # Read a file whole

@@ -93,15 +93,15 @@ kick at zero current with PD low, so the block also starts on a VDD ramp.
 
 VG overshoots its rest after the kick lets go, because VA and the replica's tap lag the
 branch current by 40 to 50 ns. The output units follow VG only through their gate
-filter (27 ns in the 1.2 V block, 54 ns in the variant), so the outputs peak at 1.03
+filter (27 ns in the 1.2 V block, 54 ns in the variant), so the outputs peak at 1.09
 times their final current at most in the 1.2 V block and 1.31 in the variant, against
 1.36 and 1.88 without it. Below the filter's pole its capacitance hangs on VG and slows
 the loop, so the variant's OTA drives its output with twice the current it had, to keep
 the loop near 1.5 MHz. The variant's bank also carries 1.7 pF on VG in place of the gates
 that it moved, which damps the ring after its stronger kick. The 1.2 V bank carries none,
 because the mirror's 1 pF and the filter damp its weaker kick, and 1 pF more slowed its
-wake past 1 us at the crossings.
-No DC current flows in Rf, so the filter leaves accuracy, drift and mismatch alone.
+wake past 1 us at the crossings. No DC current flows in Rf, so the filter leaves
+accuracy, drift and mismatch alone.
 
 ## Layout
 
@@ -153,7 +153,7 @@ mirror, OTA and start-up cell read as they did before the output filter was draw
 | sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | 39.9 fF | fingers of 8/2 um in one row D A B C B A D inside an ntap ring on VDD, gates on a Metal2 VG line, each drain net on its own Metal3 track; the 1 pF cap_cmim beside the row | two fingers each of MA and MB, one of MC, a dummy at each end, one centroid for MA, MB and MC |
 | sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | 108.1 fF | the input pair as a quad (xm1 xm2 over xm2 xm1), the tail mirror and the PMOS load each as an ABBA row with end dummies, an ntap over the load, a ptap ring | finger counts, and one centroid for each pair (the quad in both axes) |
 | sbg_startup | 197.57 by 107.66 um | 21270 um2 | 837.8 fF | the eighteen long kick segments in a row at the left, then the keep row, the NMOS and PMOS rows facing one channel, and a band with the eight short kick segments and the 32 replica segments, each resistor row with a dummy at each end; rows end at Metal4 columns on the right, and taps sit about every 35 um | fingers and segments against the schematic, the tap's halves side by side, one centroid for the comparator pair and for its load, and no two nets' drops meeting in a channel |
-| sbg_outbank | 94.48 by 27.00 um | 2551.0 um2 | 81.7 fF | fingers of 7.55/2 um in one row D 0 1 2 3 3 2 1 0 D inside an ntap ring, gates on a Metal2 VGO line out to Cf at the right, each output on its own Metal3 track; Rf's three segments above the row in the ring's NWell, Cg on VG at the left | two fingers of each output, a dummy at each end, every output's centroid on the row's centre, and Rf's segments against the schematic |
+| sbg_outbank | 64.82 by 23.85 um | 1546.0 um2 | 67.2 fF | fingers of 7.55/2 um in one row D 0 1 2 3 3 2 1 0 D inside an ntap ring, gates on a Metal2 VGO line out to Cf at the right, each output on its own Metal3 track; Rf's three segments above the row in the ring's NWell | two fingers of each output, a dummy at each end, every output's centroid on the row's centre, and Rf's segments against the schematic |
 
 | sbg_mirror | sbg_ota | sbg_outbank |
 |---|---|---|
@@ -201,9 +201,10 @@ sbg_startup and sbg_outbank as extracted), with the top's estimated loads betwee
 The rows of signoff/skybiasgen_hv.toml simulate the extracted core with the variant's
 other four blocks as schematics. core_current is the drawn core alone in
 signoff/sbg_core.toml, and the four block rows above are in signoff/sbg_blocks.toml.
-Every figure comes from `make test` (the test command of `.ci/run`) on a clean clone of
-commit 4816051, in which all four configurations ended in SIGNOFF PASS. doc/datasheet.md
-holds the same figures with the crossings, the noise and the model's coefficients.
+Every figure comes from `signoff run` of each configuration in the work tree of commit
+c97cea1, in which all four ended in SIGNOFF PASS (sbg_core's figures are unchanged since
+its run in the datasheet's R2). doc/datasheet.md holds the same figures with the
+crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of both block configurations
 "schematic", although the netlists of every run of the 1.2 V configuration are the five
@@ -218,20 +219,20 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 |---|---|---|---|---|
 | Core reference current (core_current), core alone | 8.5 to 11.5 uA | 9.995 uA | 9.136 uA | 11.02 uA |
 | Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.56 us | 0.78 us | 0.73 us |
-| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.006 | 1.026 | 1.000 |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.68 us | 0.71 us | 0.47 us |
+| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.05 | 1.09 | 1.01 |
 | Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.038 % | 0.157 % | 0.117 % |
 | Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.43 % | 0.52 % | 0.23 % |
-| Supply steps over 1.08 to 1.32 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 5.63 % | 5.94 % | 5.14 % |
-| Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.27 us | 0.27 us | 0.28 us |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0102 | | |
-| Phase margin (phase_margin) | 50 deg | 77.7 deg | 78.1 deg | 77.8 deg |
+| Supply steps over 1.08 to 1.32 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 6.04 % | 6.35 % | 5.57 % |
+| Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.24 us | 0.24 us | 0.25 us |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0101 | | |
+| Phase margin (phase_margin) | 50 deg | 75.6 deg | 76.2 deg | 75.5 deg |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 60.8 nA |
 | Active current less outputs (active_current) | 50 uA at tt | 40.1 uA | | |
 | Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
 | Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.7 % | 56.8 % | 56.8 % |
 | Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.6 % | 84.6 % | 83.5 % |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.80 us | |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.71 us | |
 | Imbalance applied in that wake, MB against MA over every finger (imbalance_applied, own row) | at least 2.1 % | | 2.74 and 2.80 % | |
 | Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0007 % | 0.0005 % | 0.0004 % |
 | Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.039 % | 0.157 % | 0.118 % |
@@ -239,18 +240,19 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0006 | 0.0001 | 0.0005 |
 
 Every stretch row is met. The planted faults are caught: swapped_sense_inputs (the
-comparator's inputs swapped in the schematic and in the layout script) on iout_typ,
-wide_output_units (output fingers of 8.3 um in both) on model_iout_typ, and
-one_finger_shifted (the imbalanced wake shifting one finger of each device) on
-imbalance_applied.
+comparator's inputs swapped in the schematic and in the layout script) on iout_typ at
+12.32 uA, wide_output_units (output fingers of 8.3 um in both) on model_iout_typ at
+10.96 uA, and one_finger_shifted (the imbalanced wake shifting one finger of each device)
+on imbalance_applied at 1.37 %.
 
 Against the run of commit c064a42, before the output filter, only the wake and the rows
 that the filter moves have changed: the wake-up took 0.49, 0.63 and 0.43 us and peaked at
 1.27, 1.36 and 1.18, the imbalanced wake took 0.63 us, the phase margin read 66.5,
 66.1 and 68.2 deg, and supply steps moved IOUT0 by 6.0 to 6.7 % for 0.18 to 0.20 us (the
-supply-step testbench on the tree of d1c5df6). The filter's capacitance hangs on VG below its pole, so the loop now
-crosses at 1.10 to 1.30 MHz (loop testbench) and settles a little slower. The mismatch
-moved from 0.0113 to 0.0102 because the bank's new devices change what the fixed seeds
+supply-step testbench on the tree of d1c5df6). The filter's capacitance hangs on VG
+below its pole, so the loop now crosses at 1.35 to 1.61 MHz (loop testbench; 1.56 MHz at
+tt against 1.84 MHz before), and the wake settles a little slower at tt and ss_cold. The mismatch
+moved from 0.0113 to 0.0101 because the bank's new devices change what the fixed seeds
 draw. The other figures moved in their last digit at most (the drift at ff_hot from 0.118
 to 0.117 %, the model's error at tt from 0.0008 to 0.0007 %).
 

@@ -204,16 +204,22 @@ are 64/2 um in eight fingers, so they run at a gm/Id of 10 to 11.7 with VG about
 below VDD.
 
 The start-up cell keeps the principle of the 1.2 V cell. At each wake a pre-pull first
-takes VG quickly to just above the units' threshold, then a kick through 108 rppd units
-takes over until the npn carry 20 % of the branch current. The comparator has a PMOS input
-pair, and it and its second stage take their bias from VG, so nothing of the cell draws
-current in power-down.
+takes VG quickly to just above the units' threshold, then a kick through 40 rppd units
+takes over until the npn carry 20 % of the branch current. The kick's resistors sit in an
+NWell on VDD, so their capacitance ties VG to VDD through a supply step rather than to
+VSS. The comparator has a PMOS input pair, and it and its second stage take their bias
+from VG, so nothing of the cell draws current in power-down.
 
-The unit's gm/Id and the kick current come from single-device probes and from the start-up
-cell's own testbench, made while the blocks were designed and not kept. The kick was 8.0,
-10.1 and 12.6 uA at ss_cold, tt and ff_hot with VG held 0.8 V below VDD, when it had 36
-units. The kick of 108 units was not measured on its own; its resistance is three times
-that.
+The output bank's units sit behind a gate filter of 11.5 kOhm and 3 pF (54 ns with the
+units' 1.7 pF of gates), and 1.7 pF from VG to VDD stands in for the gates that the
+filter moved. Below the filter's pole its capacitance hangs on VG, so the OTA's NMOS
+mirrors carry 1.6 times the loads' current (4 uA a branch), which keeps the loop's
+unity-gain frequency at 1.39 to 1.58 MHz.
+
+The unit's gm/Id comes from single-device probes made while the blocks were designed and
+not kept. The kick of 40 units was not measured on its own in a testbench of the project.
+The review of the filter as built (doc/design_review.rst) computed 7.2 to 12.0 uA over the
+corners from the kit's models with VG at rest, and 50 to 73 uA for the pre-pull.
 
 The variant's OTA pair has xm1 1.5 % wider than xm2. In the weak-inversion pair this
 builds in an offset of about 0.5 mV that grows with absolute temperature, which centres
