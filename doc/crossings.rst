@@ -15,13 +15,13 @@ keeps the printed figures.
 1.2 V block
 -----------
 
-The runs were first made by ``make crossings`` on the tree of commit 2b3ef62, and again on
-those of commits 4a70ee6 and 05678fa with the four other blocks as schematics. The table
-gives the runs on the circuits and testbenches of commit c064a42, with all five blocks
-extracted, where all 41 ran to their end in 15 min beside a ``.ci/run``. No figure is
-outside a limit of the specification or of an own row. The peak over the final current
-at ff_cold is 1.495, just under the 1.5 that the wakeup_peak row holds at the locked
-corners (1.55 on the tree of 05678fa).
+The runs were first made by ``make crossings`` on the tree of commit 2b3ef62, again on
+those of commits 4a70ee6 and 05678fa with the four other blocks as schematics, and on the
+circuits of c064a42 with all five extracted. The table gives the runs on the tree of
+commit 274145e (the circuits and testbenches of c97cea1, with the output filter), with all
+five blocks extracted. All 44 ran to their end, and no figure is outside a limit of the
+specification or of an own row. The wake-up stays inside the 1 us stretch at every
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -38,22 +38,22 @@ corners (1.55 on the tree of 05678fa).
      - worst case
      - 0 C
      - 1.32 V
-     - wakeup, startup, loop
-     - 9.14 uA, wake-up 0.55 us, peak 1.495; start-up 9.14 uA; phase margin 61.5 deg at 2.21 MHz
+     - wakeup, startup, supply_step, loop
+     - 9.14 uA, wake-up 0.54 us, peak 1.18; start-up 9.14 uA; supply steps 6.29 %, back in 0.23 us; phase margin 73.4 deg at 1.90 MHz
    * - ss_hot
      - ss
      - best case
      - 85 C
      - 1.08 V
-     - wakeup, startup, loop
-     - 11.06 uA, wake-up 0.61 us, peak 1.05; start-up 11.06 uA; phase margin 70.4 deg at 1.41 MHz
+     - wakeup, startup, supply_step, loop
+     - 11.06 uA, wake-up 0.84 us, peak 1.00; start-up 11.06 uA; supply steps 5.69 %, back in 0.27 us; phase margin 78.1 deg at 1.13 MHz
    * - ff_hot_low
      - ff
      - best case
      - 85 C
      - 1.08 V
-     - wakeup, startup
-     - 11.11 uA, wake-up 0.52 us, peak 1.07; start-up 11.11 uA
+     - wakeup, startup, supply_step
+     - 11.11 uA, wake-up 0.69 us, peak 1.00; start-up 11.11 uA; supply steps 5.57 %, back in 0.25 us
    * - pd_low_ctl
      - ff
      - best case
@@ -67,26 +67,27 @@ corners (1.55 on the tree of 05678fa).
      - 27 C
      - 1.2 V
      - wakeup, load diode 4/1 um (0.35 V at 10 uA)
-     - 10.03 uA, wake-up 0.49 us, peak 1.27
+     - 10.03 uA, wake-up 0.68 us, peak 1.05
    * - load_075
      - tt
      - typical
      - 27 C
      - 1.2 V
      - wakeup, load diode 0.8/4 um (0.76 V at 10 uA)
-     - 9.85 uA, wake-up 0.50 us, peak 1.26
+     - 9.85 uA, wake-up 0.67 us, peak 1.04
    * - ss_cold_mismatch
      - ss, mismatch models
      - worst case, mismatch models
      - 0 C
      - 1.08 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.97 to 9.35 uA, wake-up 0.64 us and peak 1.41 at the most
+     - every output of every seed 8.90 to 9.38 uA, wake-up 0.72 us and peak 1.11 at the most
 
-The phase margin at ff_cold is the lowest on record for this block, 61.5 deg against 66.1
-deg at the worst locked corner, and still 11 deg above the 50 deg limit. It was 62.4 deg
-with the four other blocks as schematics. The wake-up and start-up currents sit 1 % lower
-than on the tree of 05678fa, as at the locked corners (README.md).
+Before the filter the peak at ff_cold was 1.495 and the phase margin there 61.5 deg at
+2.21 MHz. The wake at ss_hot, 0.84 us, is the slowest on record here, against 0.61 us
+before the filter. A first run of the same target on commit 4816051, whose bank also
+carried 1.0 pF on VG, read 1.16 us there and 1.00 us at ff_hot_low, and that capacitor
+was taken out (doc/failures.rst).
 
 The release point of the kick over 0 and 85 C, with three-sigma shifts of the sense
 copy, comparator, OTA and MB, is a row of its own (release_low and release_high) and
@@ -170,3 +171,46 @@ sim signoff/skybiasgen_hv.toml startup --corner ff_hot --at vdd=2.97`), and 11.1
 R12 of the datasheet on those of commit 05678fa. No locked corner
 pairs slow MOS with best-case passives, so ss_hot stays a crossing run. The release
 window of the variant is its own row pair, as for the 1.2 V block.
+
+Rf spread
+---------
+
+The output filter's Rf is poly, whose sheet resistance spreads by about 10 % over the
+corners, on top of the corner's own shift. ``make rf-spread`` wakes both blocks at the three
+locked corners with every segment of Rf 15 % shorter and 15 % longer
+(``scripts/crossing.tcl -rf``), from the extractions of the 1.2 V block and the variant's
+schematic bank. The runs below come from the tree of commit 274145e (R24 of the
+datasheet). All twelve ran to their end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Rf
+     - tt
+     - ss_cold
+     - ff_hot
+   * - skybiasgen
+     - 0.85
+     - 0.69 us, peak 1.07
+     - 0.71 us, peak 1.11
+     - 0.51 us, peak 1.02
+   * - skybiasgen
+     - 1.15
+     - 0.66 us, peak 1.04
+     - 0.70 us, peak 1.07
+     - 0.42 us, peak 1.00
+   * - skybiasgen_hv
+     - 0.85
+     - 0.62 us, peak 1.28
+     - 0.73 us, peak 1.22
+     - 0.51 us, peak 1.40
+   * - skybiasgen_hv
+     - 1.15
+     - 0.69 us, peak 1.11
+     - 0.85 us, peak 1.07
+     - 0.55 us, peak 1.22
+
+Every wake stays inside the 1 us stretch and every peak under the 1.5 of wakeup_peak. A
+short Rf raises the variant's peak at ff_hot to 1.40, and a long one slows its wake at
+ss_cold to 0.85 us.

@@ -449,7 +449,7 @@ crossing runs and the Rf spread are recorded in ``doc/crossings.rst``.
        15 segments raised IOUT0's noise at 100 kHz by 24 %.
      - medium
      - Rf is 15.7 kOhm in the 1.2 V block and 11.5 kOhm in the variant, where VG's floor
-       is lower. On the extractions IOUT0's noise at 100 kHz rose by 2.8 to 4.0 % in the
+       is lower. On the extractions IOUT0's noise at 100 kHz rose by 2.5 to 4.2 % in the
        1.2 V block and fell or rose by at most 4.0 % in the variant, and every other
        frequency of the four fell or rose by less.
      - the noise testbench of both blocks at every corner, before and after, in
@@ -495,9 +495,9 @@ and the kit's models, without the start-up cells, and reported two faults.
        6.8 % at ff MOS with worst-case passives at 0 C, and 7.0 % with Rf 15 % long.
      - medium
      - None in this change. The reviewer's fix (two segments and 1.6 pF) woke the 1.2 V
-       block in 1.04 us at ff_hot on the schematic bank. The noise testbench writes the
-       whole spectrum, and the datasheet gives the worst change from 1 kHz to 10 MHz at
-       each corner on the extractions.
+       block in 1.04 us at ff_hot on the schematic bank, which then also carried 1.0 pF on
+       VG. The noise testbench writes the whole spectrum, and on the extractions the worst
+       change from 1 kHz to 10 MHz at the corners is +4.8 %, near 250 kHz at ss_cold.
      - the noise testbench at every corner, before and after, in doc/datasheet.md
    * - 31
      - Loop bandwidth under the budget. The filter adds about 1.7 pF to VG below 6 MHz,
@@ -506,8 +506,9 @@ and the kit's models, without the start-up cells, and reported two faults.
        loop. The change gave no wake-up time at the crossings.
      - low
      - The budget is a means to the wake-up time, which the rows hold at every corner
-       (0.56 to 0.78 us and 0.52 to 0.77 us). The loop crosses at 1.1 to 1.3 MHz in the
-       1.2 V block with 78 deg, and the 1.2 V OTA is unchanged.
+       (0.47 to 0.71 us and 0.52 to 0.77 us) and the crossings and the Rf spread hold
+       under 0.85 us. The 1.2 V loop crosses at 1.35 to 1.61 MHz at the corners and 1.13 to
+       1.90 MHz at the crossings, with 73 deg or more, and the 1.2 V OTA is unchanged.
      - wakeup, wakeup_imbalance and phase_margin rows; the crossings and ``make
        rf-spread``
 

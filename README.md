@@ -31,7 +31,8 @@ skybiasgen_hv is the same reference for a 3.3 V I/O domain (2.97 to 3.63 V). It 
 drawn core and builds the other four blocks in the kit's thick-oxide devices. Its OTA has
 a PMOS input pair, because VA and VB sit at one VBE, and its start-up cell takes its
 bias from VG. The start-up cells of both blocks pre-pull VG to just above the units'
-threshold before a weak kick, which bounds the outputs' overshoot.
+threshold before a weak kick, and the output banks' gate filters keep the outputs from
+following VG's overshoot after it.
 
 ```
   PD ──► sbg_startup_hv ───────────┐ VG (pre-pull, kick, power-down pull-up)
@@ -201,9 +202,10 @@ sbg_startup and sbg_outbank as extracted), with the top's estimated loads betwee
 The rows of signoff/skybiasgen_hv.toml simulate the extracted core with the variant's
 other four blocks as schematics. core_current is the drawn core alone in
 signoff/sbg_core.toml, and the four block rows above are in signoff/sbg_blocks.toml.
-Every figure comes from `signoff run` of each configuration in the work tree of commit
-c97cea1, in which all four ended in SIGNOFF PASS (sbg_core's figures are unchanged since
-its run in the datasheet's R2). doc/datasheet.md holds the same figures with the
+Every figure comes from `signoff run` of signoff/skybiasgen.toml, signoff/sbg_blocks.toml
+and signoff/skybiasgen_hv.toml in the work trees of commits c97cea1 and 274145e, whose
+circuits and testbenches are the same (R19 to R21 of the datasheet), and each ended in
+SIGNOFF PASS. sbg_core and its figures are unchanged since the datasheet's R2. doc/datasheet.md holds the same figures with the
 crossings, the noise and the model's coefficients.
 
 signoff's own table and values.csv label the rows of both block configurations

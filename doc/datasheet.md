@@ -1,7 +1,7 @@
 # skybiasgen datasheet
 
 skybiasgen is a 10 uA temperature-stable bias current reference in IHP SG13G2 for a
-radio SoC. It wakes from power-down to within 1 % of its final current in about 0.5 us,
+radio SoC. It wakes from power-down to within 1 % of its final current in 0.47 to 0.71 us,
 so the PLL and VCO that it biases can be duty-cycled with it. Four PMOS outputs each
 source 10 uA into the diode-connected NMOS input of a next stage. A 3.3 V variant,
 skybiasgen_hv, serves an I/O domain and has its own section below.
@@ -25,6 +25,11 @@ Zero current is a second stable state. A start-up cell therefore kicks the mirro
 at every wake and on a VDD ramp, senses against a replica of Rb when the npn conduct, and
 then lets go. Nothing of it loads the core after the wake.
 
+The output units' gates sit behind a filter from the mirror gate, 15.7 kOhm of rppd with
+0.7 pF to VDD (27 ns with the units' 1.0 pF of gates). The mirror gate overshoots its rest
+after the kick lets go, and the filter keeps the outputs from following it. No DC current
+flows in the filter, so it leaves accuracy, drift and mismatch alone.
+
 The block has no logic. PD is a level into a transistor-level buffer, and the kick is
 analog.
 
@@ -42,10 +47,17 @@ analog.
 While PD is high, every branch is off and the block draws its leakage alone. When PD
 falls through VDD/2, a pre-pull of 7 to 14 uA takes the mirror gate to just above the
 units' threshold, and a weaker kick then pulls it on until the npn carry 20 % of the
-branch current. The OTA then settles the loop. The outputs overshoot to at most 1.36
-times their final current for about 100 ns, which a next stage sees, and are within 1 %
-of their final value 0.43 to 0.63 us after the PD edge. The same sense starts the block
-when VDD ramps up with PD held low.
+branch current. The OTA then settles the loop. The outputs rise to at most 1.09 times
+their final current at the corners and 1.18 at the crossings, and are within 1 % of
+their final value 0.47 to 0.71 us after the PD edge. The same sense starts the block when
+VDD ramps up with PD held low.
+
+Through a step of VDD over its whole range in 100 ns the outputs move by at most 6.4 %,
+and they are back within 1 % 0.23 to 0.27 us after the step begins, at the corners and
+the crossings. The block is not specified below 1.08 V. At ss MOS and 0 C a supply of
+0.972 V leaves the start-up cell's branch copy without headroom, the kick comes back on,
+and the outputs settle at 11.2 uA instead of 9.16 uA (a supply-step run on the blocks
+before the output filter, doc/failures.rst).
 
 ## Electrical characteristics
 
@@ -63,38 +75,61 @@ the other passive corner, temperature and supply.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.16 | 10.01 | 11.08 | uA | X, R15 |
-| Output current, each output | corners and crossings | 9.14 | 10.01 | 11.11 | uA | X, R15, R17 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | X, R15, R17 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.4 | | % | X, R15 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 8.97 | | 9.35 | uA | X, R17 |
-| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.85 | | 10.03 | uA | X, R17 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.038 | 0.038 | 0.157 | % | X, R15 |
-| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.23 | 0.43 | 0.52 | % | X, R15 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.43 | 0.49 | 0.63 | us | X, R15 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.49 | | 0.64 | us | X, R15, R17 |
-| Peak output current during a wake | corners | 12.5 | 12.7 | 13.1 | uA | X, R15 |
-| Peak output current over its final value | corners | 1.18 | 1.27 | 1.36 | | X, R15 |
-| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.05 | | 1.495 | | X, R17 |
-| Output current after a 100 us VDD ramp, PD low | corners | 9.16 | 10.01 | 11.08 | uA | X, R15 |
-| Phase margin of the core loop | corners | 66.1 | 66.5 | 68.2 | deg | X, R15 |
-| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 61.5 | | 70.4 | deg | X, R17 |
-| Loop unity-gain frequency | corners and the two crossings | 1.41 | 1.84 | 2.21 | MHz | X, R15, R17 |
-| Supply current less the four outputs | corners | 35.8 | 40.1 | 45.0 | uA | X, R15 |
-| Power-down supply current | ff_hot | | | 60.8 | nA | X, R15 |
-| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 63.7 | nA | X, R17 |
-| Output current noise density, IOUT0 | 1 kHz, corners, circuits before the drift trim | 32.2 | 34.3 | 36.4 | pA/rtHz | E, R4 |
-| Output current noise density, IOUT0 | 1 MHz, corners, circuits before the drift trim | 4.60 | 5.14 | 5.90 | pA/rtHz | E, R4 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.7 | | 84.6 | % | X, R15 |
+| Output current, each output | corners | 9.16 | 10.01 | 11.08 | uA | X, R19 |
+| Output current, each output | corners and crossings | 9.14 | 10.01 | 11.11 | uA | X, R19, R22 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | X, R19, R22 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.0 | | % | X, R19 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 8.90 | | 9.38 | uA | X, R22 |
+| Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.85 | | 10.03 | uA | X, R22 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.038 | 0.038 | 0.157 | % | X, R19 |
+| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.23 | 0.43 | 0.52 | % | X, R19 |
+| Excursion of IOUT0 through supply steps over 1.08 to 1.32 V, 100 ns edges | corners and crossings | 5.57 | 6.04 | 6.35 | % | X, R19, R22 |
+| Supply step to IOUT0 back within 1 % | corners and crossings | 0.23 | 0.24 | 0.27 | us | X, R19, R22 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.47 | 0.68 | 0.71 | us | X, R19 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.54 | | 0.84 | us | X, R19, R22 |
+| Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.42 | | 0.71 | us | X, R24 |
+| Peak output current during a wake | corners | 10.0 | 10.5 | 11.2 | uA | X, R19 |
+| Peak output current over its final value | corners | 1.01 | 1.05 | 1.09 | | X, R19 |
+| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.00 | | 1.18 | | X, R22 |
+| Peak output current over its final value | corners with Rf 15 % short and 15 % long | 1.00 | | 1.11 | | X, R24 |
+| Output current after a 100 us VDD ramp, PD low | corners | 9.16 | 10.01 | 11.08 | uA | X, R19 |
+| Phase margin of the core loop | corners | 75.5 | 75.6 | 76.2 | deg | X, R19 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 73.4 | | 78.1 | deg | X, R22 |
+| Loop unity-gain frequency | corners and the two crossings | 1.13 | 1.56 | 1.90 | MHz | X, R19, R22 |
+| Supply current less the four outputs | corners | 35.8 | 40.1 | 45.0 | uA | X, R19 |
+| Power-down supply current | ff_hot | | | 60.8 | nA | X, R19 |
+| Power-down supply current | ff_hot with PD from 1.08 V logic | | | 63.7 | nA | X, R22 |
+| Output current noise density, IOUT0 | 1 kHz, corners | 30.9 | 32.4 | 35.1 | pA/rtHz | X, R26 |
+| Output current noise density, IOUT0 | 100 kHz, corners | 5.50 | 5.93 | 6.80 | pA/rtHz | X, R26 |
+| Output current noise density, IOUT0 | 1 MHz, corners | 4.31 | 4.69 | 5.37 | pA/rtHz | X, R26 |
+| Output current noise density, IOUT0 | 10 MHz, corners | 1.65 | 1.75 | 1.89 | pA/rtHz | X, R26 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.7 | | 84.6 | % | X, R19 |
 | Core reference current, both branches fed equally | corners | 9.14 | 10.00 | 11.02 | uA | L, R2 |
 
 The power-down current at tt and ss_cold is 1.9 nA and 0.1 nA, from the wake runs of the
-model testbench in R15, which start from zero with PD high. The peak of 1.495 times the
-final current at ff MOS, 0 C and worst-case passives lies just under the 1.5 that the
-wakeup_peak row holds at the locked corners. The noise figures come from the schematic
-blocks before the drift trim, because no row uses the noise testbench and it is not part
-of the runs. The supply current at ss_cold and ff_hot comes from the same runs, at tt from
-the active_current row.
+model testbench in R19, which start from zero with PD high. The supply current at
+ss_cold and ff_hot comes from the same runs, at tt from the active_current row. The
+highest peak, 1.18 times the final current, is at ff MOS, 0 C and worst-case passives,
+where it was 1.495 before the output filter.
+
+The output filter changes the noise of IOUT0 against the blocks before it (R25) by at
+most +4.8 % anywhere from 1 kHz to 10 MHz at the three corners, compared point by point at
+10 points a decade. The largest rise is at 250 kHz at ss_cold, where Rf's thermal noise
+(about 16 nV/rtHz) adds to VG's noise floor. From 1 to 10 MHz the noise falls, by up to
+23 % near 3 MHz, because the filter cuts VG's noise there. For a PLL or VCO biased by one output, a 4.8 % rise of the
+current noise near 250 kHz raises that contribution to its phase noise by 0.4 dB there.
+
+| Frequency | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| 1 kHz | 32.47 | 32.36 | 30.87 | 30.85 | 35.21 | 35.15 |
+| 100 kHz | 5.748 | 5.930 | 5.284 | 5.504 | 6.630 | 6.795 |
+| 1 MHz | 4.812 | 4.688 | 4.386 | 4.307 | 5.610 | 5.371 |
+| 10 MHz | 1.789 | 1.755 | 1.692 | 1.648 | 1.896 | 1.893 |
+
+A review of the filter (doc/design_review.rst) found rises of 5.4 to 7.0 % near 250 kHz
+in a loop rebuilt from the plan's sizes, at tt, ss_cold, ff MOS with worst-case passives at
+0 C and with Rf 15 % long. Those conditions other than the corners were not run with the
+noise testbench here.
 
 The noise figures come from ngspice's .noise at an operating point taken from a 500 us
 transient. A breakdown of the same analysis by device, made outside the testbench at
@@ -105,19 +140,20 @@ top at 1 kHz, and the channel thermal noise of the OTA and of MB, shaped by the 
 
 ## Curves
 
-Output current against temperature at each corner (R15, the drift testbench, IOUT0):
+Output current against temperature at each corner (R19, the drift testbench, IOUT0):
 
 ![Iout against temperature](plots/iout_temperature.png)
 
-The first wake at each corner (R15, the wakeup testbench, IOUT0):
+The first wake at each corner (R19, the wakeup testbench, IOUT0), which rises through the
+output filter with at most 9 % of overshoot:
 
 ![Wake-up](plots/wakeup.png)
 
-Output current against VDD at each corner (R15, the line testbench, IOUT0):
+Output current against VDD at each corner (R19, the line testbench, IOUT0):
 
 ![Iout against VDD](plots/iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R15, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R19, the mismatch testbench):
 
 ![Mismatch spread](plots/mismatch.png)
 
@@ -137,25 +173,27 @@ in the floorplan below, with 6 um routing channels between its three columns.
 | Part | Size | Area | Source |
 |---|---|---|---|
 | sbg_core | 79.06 by 110.76 um | 8756.7 um2 | L, R2 |
-| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | L, R16 |
-| sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | L, R16 |
-| sbg_startup | 197.57 by 107.66 um | 21270 um2 | L, R16 |
-| sbg_outbank | 39.36 by 18.09 um | 712.0 um2 | L, R16 |
-| Drawn cells together | | 34960 um2 | |
-| Whole block, floorplan estimate | 347.95 by 110.76 um | 38540 um2, of which 3580 um2 is channels and spare room | |
+| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | L, R20 |
+| sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | L, R20 |
+| sbg_startup | 197.57 by 107.66 um | 21270 um2 | L, R20 |
+| sbg_outbank | 64.82 by 23.85 um | 1546.0 um2 | L, R20 |
+| Drawn cells together | | 35794 um2 | |
+| Whole block, floorplan estimate | 353.45 by 115.46 um | 40810 um2, of which 5016 um2 is channels and spare room | |
 
 | Column | Cells | Width |
 |---|---|---|
 | left | sbg_core | 79.06 um |
 | channel | VA, VB | 6 um |
-| middle | sbg_ota, sbg_mirror and sbg_outbank stacked from the bottom, 5 um apart | 59.32 um |
+| middle | sbg_ota, sbg_mirror and sbg_outbank stacked from the bottom, 5 um apart | 64.82 um |
 | channel | VG, VA, IBN | 6 um |
 | right | sbg_startup, mirrored so that its columns face the channel | 197.57 um |
 
 The routes between the cells in this floorplan are about 150 um for VG and for VA, 70 um
 for VB, 110 um for IBN and 20 um for PD. At 0.11 fF/um (Metal2 of 0.3 um by the kit's
 extraction coefficients, 18.2 aF/um2 and 34.8 aF/um of edge, with half again for vias)
-they give the top's estimated loads of 17, 17, 8, 12 and 3 fF.
+they give the top's estimated loads of 17, 17, 8, 12 and 3 fF. The routes were measured on
+the floorplan before the output filter widened the bank to 64.82 um and lifted the middle
+column 4.7 um above the core, and the loads were not resized for that.
 
 The drawn blocks, rendered from their GDS by scripts/render_block.py:
 
@@ -180,17 +218,18 @@ ipd. Compile it with `openvaf models/skybiasgen.va` and load it in ngspice with
 
 The model testbench fits the coefficients at each corner from the transistors at 5, 25,
 45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. These
-figures come from R15:
+figures come from R19:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.007 | 1.139e-06 | -1.667e-07 | 5.611e-10 | 105.8 | 40.1 | 1.9 | 0.0008 % | 0.039 % |
-| ss_cold | 9.1538 | -1.516e-05 | -5.954e-08 | -5.893e-10 | 136.3 | 35.8 | 0.1 | 0.0005 % | 0.157 % |
-| ff_hot | 11.074 | 1.496e-05 | -1.439e-07 | 1.352e-09 | 93.7 | 45.0 | 60.8 | 0.0004 % | 0.118 % |
+| tt | 10.007 | 1.124e-06 | -1.665e-07 | 5.602e-10 | 147.3 | 40.1 | 1.9 | 0.0007 % | 0.039 % |
+| ss_cold | 9.1537 | -1.515e-05 | -5.949e-08 | -5.893e-10 | 153.7 | 35.8 | 0.1 | 0.0005 % | 0.157 % |
+| ff_hot | 11.074 | 1.486e-05 | -1.433e-07 | 1.352e-09 | 102.4 | 45.0 | 60.8 | 0.0004 % | 0.118 % |
 
 The model's drift lies within 0.0006 points of the transistors' drift over the same
 eleven temperatures at every corner. The linear term a1 was -9.6e-05/K at tt before the
-OTA trim, and -5.8e-06/K with the four other blocks as schematics.
+OTA trim, and -5.8e-06/K with the four other blocks as schematics. tau grew from 105.8,
+136.3 and 93.7 ns with the output filter, because the wake settles later.
 
 ## 3.3 V variant
 
@@ -248,50 +287,70 @@ by two thick-oxide inverters on the same supply through 1 kOhm and 20 fF.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | E, R18 |
-| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | E, R18, R14 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | E, R18, R14 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.7 | | % | E, R18 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.88 | | 9.49 | uA | E, R14 |
-| Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | E, R14 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.115 | 0.158 | 0.203 | % | E, R18 |
-| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0066 | 0.0066 | 0.0084 | % | E, R18 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.74 | 0.74 | 0.78 | us | E, R18 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.74 | | 0.80 | us | E, R18, R14 |
-| Peak output current during a wake | corners | 16.7 | 18.7 | 20.9 | uA | E, R18 |
-| Peak output current over its final value | corners | 1.82 | 1.85 | 1.88 | | E, R18 |
-| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.67 | | 2.10 | | E, R14 |
-| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | E, R18 |
-| Phase margin of the core loop | corners | 63.8 | 63.8 | 68.5 | deg | E, R18 |
-| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 59.7 | | 69.4 | deg | E, R14 |
-| Loop unity-gain frequency | corners and the two crossings | 1.24 | 1.50 | 1.63 | MHz | E, R18, R14 |
-| Supply current less the four outputs | corners | 35.4 | 38.8 | 42.9 | uA | E, R18 |
-| Power-down supply current | ff_hot | | | 7.4 | nA | E, R18 |
-| Output current noise density, IOUT0 | 1 kHz, corners, circuits before the drift trim | 11.6 | 12.4 | 13.7 | pA/rtHz | E, R9 |
-| Output current noise density, IOUT0 | 1 MHz, corners, circuits before the drift trim | 3.96 | 4.27 | 4.72 | pA/rtHz | E, R9 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 55.9 | | 83.8 | % | E, R18 |
+| Output current, each output | corners | 9.19 | 10.07 | 11.11 | uA | E, R21 |
+| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | E, R21, R23 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.5 | % | E, R21, R23 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.0 | | % | E, R21 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.94 | | 9.47 | uA | E, R23 |
+| Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | E, R23 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.115 | 0.159 | 0.211 | % | E, R21 |
+| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0066 | 0.0066 | 0.0106 | % | E, R21 |
+| Excursion of IOUT0 through supply steps over 2.97 to 3.63 V, 100 ns edges | corners and crossings | 4.90 | 5.42 | 6.05 | % | E, R21, R23 |
+| Supply step to IOUT0 back within 1 % | corners and crossings | 0.27 | 0.28 | 0.30 | us | E, R21, R23 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.52 | 0.64 | 0.77 | us | E, R21 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.57 | | 0.82 | us | E, R21, R23 |
+| Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.51 | | 0.85 | us | E, R24 |
+| Peak output current during a wake | corners | 10.5 | 12.0 | 14.6 | uA | E, R21 |
+| Peak output current over its final value | corners | 1.14 | 1.19 | 1.31 | | E, R21 |
+| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.13 | | 1.21 | | E, R23 |
+| Peak output current over its final value | corners with Rf 15 % short and 15 % long | 1.07 | | 1.40 | | E, R24 |
+| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | E, R21 |
+| Phase margin of the core loop | corners | 70.5 | 70.5 | 72.5 | deg | E, R21 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 68.6 | | 73.8 | deg | E, R23 |
+| Loop unity-gain frequency | corners and the two crossings | 1.30 | 1.58 | 1.68 | MHz | E, R21, R23 |
+| Supply current less the four outputs | corners | 39.1 | 42.8 | 47.3 | uA | E, R21 |
+| Power-down supply current | ff_hot | | | 9.4 | nA | E, R21 |
+| Output current noise density, IOUT0 | 1 kHz, corners | 11.5 | 12.2 | 13.3 | pA/rtHz | E, R26 |
+| Output current noise density, IOUT0 | 100 kHz, corners | 4.14 | 4.46 | 4.98 | pA/rtHz | E, R26 |
+| Output current noise density, IOUT0 | 1 MHz, corners | 3.57 | 3.90 | 4.32 | pA/rtHz | E, R26 |
+| Output current noise density, IOUT0 | 10 MHz, corners | 1.29 | 1.37 | 1.47 | pA/rtHz | E, R26 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 55.9 | | 83.8 | % | E, R21 |
 
-The power-down current at tt and ss_cold is 1.1 nA and 0.5 nA, and the supply current at
-ss_cold and ff_hot 35.4 and 42.9 uA, from the wake runs of the model testbench in R18. The
-wake overshoots to 1.82 to 1.88 times the final current for about 100 ns, as the curve
-below shows, which misses the 1.5 of the wakeup_peak row (pending). At ff MOS, 0 C and worst-case passives the peak is 2.10 and the wake-up 0.76 us,
-which was 1.22 us with the kick of 36 units.
+The power-down current at tt and ss_cold is 1.2 nA and 0.2 nA, and the supply current at
+ss_cold and ff_hot 39.1 and 47.3 uA, from the wake runs of the model testbench in R21.
+The OTA's output branches carry twice the current they had before the output filter, which
+adds 4 uA to the active current. The wake overshoots to 1.14 to 1.31 times the final
+current, as the curve below shows, under the 1.5 of the wakeup_peak row and above the 1.2
+of its stretch at ff_hot. Without the filter the wake peaked at 1.82 to 1.88.
+
+The output noise against the blocks before the filter (R25) is lower or within 4.0 % at
+every point of the analysis from 1 kHz to 10 MHz at every corner, compared point by point
+at 10 points a decade. The largest rise is 4.0 % at 100 kHz at tt, where Rf's thermal
+noise adds to VG's, and near the filter's pole (about 3 MHz) the noise falls by up to
+22 %.
+
+| Frequency | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| 1 kHz | 12.36 | 12.21 | 12.15 | 11.48 | 13.80 | 13.27 |
+| 100 kHz | 4.283 | 4.455 | 4.283 | 4.144 | 4.989 | 4.979 |
+| 1 MHz | 4.146 | 3.899 | 4.051 | 3.567 | 4.607 | 4.324 |
+| 10 MHz | 1.378 | 1.372 | 1.296 | 1.290 | 1.466 | 1.473 |
 
 ### Curves
 
-Output current against temperature at each corner (R18, the drift testbench, IOUT0):
+Output current against temperature at each corner (R21, the drift testbench, IOUT0):
 
 ![Iout against temperature, 3.3 V variant](plots/hv_iout_temperature.png)
 
-The first wake at each corner (R18, the wakeup testbench, IOUT0):
+The first wake at each corner (R21, the wakeup testbench, IOUT0):
 
 ![Wake-up, 3.3 V variant](plots/hv_wakeup.png)
 
-Output current against VDD at each corner (R18, the line testbench, IOUT0):
+Output current against VDD at each corner (R21, the line testbench, IOUT0):
 
 ![Iout against VDD, 3.3 V variant](plots/hv_iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R18, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R21, the mismatch testbench):
 
 ![Mismatch spread, 3.3 V variant](plots/hv_mismatch.png)
 
@@ -303,24 +362,24 @@ signoff/skybiasgen_hv.toml`.
 | Part | Area | Source |
 |---|---|---|
 | sbg_core, drawn, shared with the 1.2 V block | 8756.7 um2 (79.06 by 110.76 um) | L, R2 |
-| sbg_ota_hv, sbg_mirror_hv, sbg_startup_hv and sbg_outbank_hv | 9103.4 um2 of devices, an estimate before spacing and routing; 2830 um2 of it is the start-up cell's kick resistor | R10 |
+| sbg_ota_hv, sbg_mirror_hv, sbg_startup_hv and sbg_outbank_hv | 9630.0 um2 of devices, an estimate before spacing and routing; 3134 um2 of it is the output bank's two cap_cmim | R10 |
 
-The OTA holds 118 rppd segments for its degeneration and its tail, and 3525 um2 of the
-devices' area is the OTA's.
+The OTA holds 82 rppd segments for its degeneration and its tail, and 2658 um2 of the
+devices' area is the OTA's. The start-up cell's kick resistor is 1048 um2.
 
 ### Model
 
 The same module, skybiasgen_va, serves the variant. The model testbench fits it at the
 variant's corners, at the same temperatures as for the 1.2 V block. These figures come
-from R18:
+from R21:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.065 | 4.440e-06 | -5.631e-07 | 3.199e-10 | 160.5 | 38.8 | 1.1 | 0.0002 % | 0.158 % |
-| ss_cold | 9.2023 | 2.028e-05 | -5.643e-07 | 2.499e-10 | 169.3 | 35.4 | 0.5 | 0.0001 % | 0.115 % |
-| ff_hot | 11.138 | -5.482e-06 | -5.571e-07 | 8.340e-10 | 162.2 | 42.9 | 7.5 | 0.0008 % | 0.204 % |
+| tt | 10.065 | 4.440e-06 | -5.634e-07 | 2.872e-10 | 139.7 | 42.8 | 1.2 | 0.0001 % | 0.159 % |
+| ss_cold | 9.2023 | 2.028e-05 | -5.643e-07 | 2.479e-10 | 167.4 | 39.1 | 0.2 | 0.0001 % | 0.115 % |
+| ff_hot | 11.138 | -5.523e-06 | -5.606e-07 | 5.514e-10 | 113.7 | 47.3 | 9.5 | 0.0004 % | 0.211 % |
 
-The model's drift lies within 0.0009 points of the transistors' drift over the same
+The model's drift lies within 0.0005 points of the transistors' drift over the same
 eleven temperatures at every corner. Its temperature law is nearly a parabola here,
 because the linear term is small.
 
@@ -337,7 +396,7 @@ from the model except in the model's own table.
 | R2 | `signoff run signoff/sbg_core.toml` on commit 9cee76f, SIGNOFF PASS; the core is unchanged since, and the `.ci/run` of R15 gave the same core_current and area |
 | R4 | `signoff sim signoff/skybiasgen.toml noise --corner C` for each corner, on commit 9cee76f |
 | R9 | `signoff sim signoff/skybiasgen_hv.toml noise --corner C` for each corner, on the circuits and testbenches of commit 4a70ee6 |
-| R10 | `tclsh scripts/device_area.tcl skybiasgen_hv`, W x L of every device summed |
+| R10 | `tclsh scripts/device_area.tcl skybiasgen_hv` on commit c97cea1, W x L of every device summed |
 | R11 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit 05678fa, SIGNOFF PASS |
 | R12 | `signoff run signoff/skybiasgen_hv.toml` from the same `.ci/run`, SIGNOFF OPEN with the row wakeup_peak pending |
 | R13 | `make crossings` on the tree of commit 05678fa (its circuits and testbenches), recorded in doc/crossings.rst |
@@ -346,3 +405,11 @@ from the model except in the model's own table.
 | R16 | `signoff run signoff/sbg_blocks.toml` from the same `.ci/run`, SIGNOFF PASS |
 | R17 | `make crossings` on the circuits and testbenches of commit c064a42, all five blocks extracted, recorded in doc/crossings.rst |
 | R18 | `signoff run signoff/skybiasgen_hv.toml` from the `.ci/run` of R15, SIGNOFF OPEN with the row wakeup_peak pending; every figure equal to R12's but the mismatch (0.0125 against 0.0160), because the 1.2 V blocks' new dummies change what each fixed seed draws for the variant too (with the 1.2 V circuit files of bb4f37c put back, `signoff sim signoff/skybiasgen_hv.toml mismatch --corner tt` gave 0.0160 again) |
+| R19 | `signoff run signoff/skybiasgen.toml` in the work tree of commit c97cea1, SIGNOFF PASS, on all five extractions |
+| R20 | `signoff run signoff/sbg_blocks.toml` in the same tree, SIGNOFF PASS |
+| R21 | `signoff run signoff/skybiasgen_hv.toml` in the work tree of commit 274145e, whose circuits and testbenches equal those of c97cea1, SIGNOFF PASS |
+| R22 | `make crossings` on the tree of commit 274145e (the circuits and testbenches of c97cea1), all five blocks extracted, recorded in doc/crossings.rst |
+| R23 | `make crossings-hv` on the tree of commit 3c773ee, whose variant circuits and testbenches equal those of c97cea1, recorded in doc/crossings.rst |
+| R24 | `make rf-spread` on the tree of commit 274145e, recorded in doc/crossings.rst |
+| R25 | `signoff sim signoff/NAME.toml noise` and `supply_step` at each corner, for both blocks, on the circuits of commit d1c5df6 (before the output filter) with the testbenches of c97cea1 |
+| R26 | `signoff sim signoff/NAME.toml noise` at each corner, for both blocks, on commit c97cea1 (the variant's on 3c773ee, whose variant circuits are the same) |
