@@ -51,7 +51,7 @@ let targets[0] = 1e3
 let targets[1] = 1e5
 let targets[2] = 1e6
 let targets[3] = 1e7
-let found = vector(4) - 1
+let found = vector(4) * 0 - 1
 let k = 0
 while k < length(frequency)
   let j = 0

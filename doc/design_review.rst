@@ -430,8 +430,8 @@ crossing runs and the Rf spread are recorded in ``doc/crossings.rst``.
        behind Rf, and its kick is 40 units. The 1.2 V bank has none, because with it the
        wake took 1.16 us at the crossing ss_hot, and the runs at every corner and crossing
        show its weaker kick settling without it.
-     - wakeup, wakeup_imbalance and wakeup_peak of both blocks at every corner, the
-       ripple check of the wakeup testbench, and the crossings
+     - wakeup, wakeup_imbalance and wakeup_peak of both blocks at every corner, whose
+       settling time reads a wake that never settles as the whole wake, and the crossings
    * - 22
      - The time constant window. With 22 segments (154 ns) the 1.2 V block woke in 1.10 to
        1.23 us, because VGO must come within about 1 mV of its rest and the gate charge
