@@ -18,7 +18,8 @@ xrf2 rf_2 VGO VDD rppd w=1u l=22u
 xcf VGO VDD cap_cmim w=44.7u l=44.7u
 
 * 1.7 pF on VG in place of the gates moved behind Rf
-* Without it the kick's ring went undamped, and a 36-unit kick fired every 260 ns.
+* Without it, in a trial with a 36-unit kick and no Cf, the kick's ring went undamped and
+* the kick fired every 260 ns.
 xcg VG VDD cap_cmim w=33.7u l=33.7u
 
 * end dummies, off, one finger of a unit each

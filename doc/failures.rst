@@ -456,7 +456,9 @@ Supply steps below the range
 Steps of 10 % up and 20 % down of VDD taken from each corner's own supply would take
 ss_cold to 0.972 V. There the 1.2 V block's branch copy in the start-up cell runs out of
 headroom, the sense sees the npn off and kicks again, and the outputs settle at 11.2 uA
-instead of 9.13 uA (24 % in the testbench's first form). The block is specified from 1.08
+instead of 9.13 uA (24 % in the testbench's first form, `signoff sim
+signoff/skybiasgen.toml supply_step --corner ss_cold` on the circuits of commit d1c5df6).
+The block is specified from 1.08
 V, so the supply-step testbench steps over the supply range instead, which at tt are the
 steps of 10 % and 20 %. Covered by the supply_step rows.
 

@@ -56,8 +56,9 @@ Through a step of VDD over its whole range in 100 ns the outputs move by at most
 and they are back within 1 % 0.23 to 0.27 us after the step begins, at the corners and
 the crossings. The block is not specified below 1.08 V. At ss MOS and 0 C a supply of
 0.972 V leaves the start-up cell's branch copy without headroom, the kick comes back on,
-and the outputs settle at 11.2 uA instead of 9.16 uA (a supply-step run on the blocks
-before the output filter, doc/failures.rst).
+and the outputs settle at 11.2 uA instead of 9.16 uA (`signoff sim signoff/skybiasgen.toml
+supply_step --corner ss_cold` on the circuits of commit d1c5df6 with the testbench's first
+form, steps of 10 % and 20 % of VDD, doc/failures.rst).
 
 ## Electrical characteristics
 
