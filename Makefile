@@ -28,7 +28,7 @@ circuits/sbg_core.spice: scripts/gen_core.tcl scripts/sbg_core.units
 	tclsh scripts/gen_core.tcl $@
 
 # Draw every block that has a script, the core from the same unit counts as its netlist
-BLOCKS := $(patsubst scripts/draw_%.py,%,$(wildcard scripts/draw_*.py))
+BLOCKS := $(patsubst scripts/draw_%.py,%,$(wildcard scripts/draw_*.py)) mirror_hv
 gds: $(BLOCKS:%=build/gds/sbg_%.gds)
 
 build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
@@ -37,9 +37,16 @@ build/gds/sbg_core.gds: scripts/draw_core.py scripts/sbg_core.units
 build/gds/sbg_%.gds: scripts/draw_%.py scripts/sbg_draw.py
 	$(call klayout,-rd out=$@ -r $<)
 
-# The start-up and output bank scripts check their rows against the schematics
+# The variant's mirror comes from the 1.2 V block's script, with its own table
+build/gds/sbg_mirror_hv.gds: scripts/draw_mirror.py scripts/sbg_draw.py
+	$(call klayout,-rd cell=sbg_mirror_hv -rd out=$@ -r $<)
+
+# These scripts check their rows against the schematics
 build/gds/sbg_startup.gds: circuits/sbg_startup.spice
 build/gds/sbg_outbank.gds: circuits/sbg_outbank.spice
+build/gds/sbg_outbank_hv.gds: circuits/sbg_outbank_hv.spice
+build/gds/sbg_ota_hv.gds: circuits/sbg_ota_hv.spice
+build/gds/sbg_startup_hv.gds: circuits/sbg_startup_hv.spice circuits/sbg_mirror_hv.spice
 
 # Render every drawn block for the docs
 figures: $(BLOCKS:%=doc/sbg_%.png)
@@ -56,7 +63,8 @@ plots:
 # Write the extracted netlists that the crossing runs simulate
 extract: gds
 	$(SIGNOFF) extract signoff/sbg_core.toml sbg_core
-	$(SIGNOFF) extract signoff/sbg_blocks.toml $(filter-out sbg_core,$(BLOCKS:%=sbg_%))
+	$(SIGNOFF) extract signoff/sbg_blocks.toml $(patsubst %,sbg_%,$(filter-out core %_hv,$(BLOCKS)))
+	$(SIGNOFF) extract signoff/sbg_blocks_hv.toml $(patsubst %,sbg_%,$(filter %_hv,$(BLOCKS)))
 
 # Rebuild, sign off every configuration, then list what is still open
 test:
@@ -92,22 +100,24 @@ clean:
 # and recorded in doc/crossings.rst. Every run goes ahead, and a failed one fails the target at the end.
 CROSS := tclsh scripts/crossing.tcl
 
-# Run one crossing of block $(1) with the arguments $(2), and note a failure
-cross = $(CROSS) -block $(1) $(2) || touch build/crossings/$(1)/failed;
+# Runs at once; each has its own folder and one ngspice thread
+CROSS_JOBS ?= 6
 
-# Run the pairings that both blocks take, over the supply $(2) to $(3)
+# Run the argument lines on stdin as crossings of block $(1), with the options $(2),
+# CROSS_JOBS at once, and note a failure in the folder $(3)
+run_all = xargs -P $(CROSS_JOBS) -L 1 sh -c '$(CROSS) -block $(1) $(2) "$$@" || touch build/crossings/$(3)/failed' crossing
+
+# Write the pairings that both blocks take, over the supply $(1) to $(2)
 pairings = for bench in wakeup startup supply_step; do \
-	  $(call cross,$(1),ff_cold $$bench ff wcs 0 $(3) $(3)) \
-	  $(call cross,$(1),ss_hot $$bench ss bcs 85 $(2) $(2)) \
-	  $(call cross,$(1),ff_hot_low $$bench ff bcs 85 $(2) $(2)) \
+	  echo "ff_cold $$bench ff wcs 0 $(2) $(2)"; \
+	  echo "ss_hot $$bench ss bcs 85 $(1) $(1)"; \
+	  echo "ff_hot_low $$bench ff bcs 85 $(1) $(1)"; \
 	done; \
-	$(call cross,$(1),ff_cold loop ff wcs 0 $(3) $(3)) \
-	$(call cross,$(1),ss_hot loop ss bcs 85 $(2) $(2))
+	echo "ff_cold loop ff wcs 0 $(2) $(2)"; \
+	echo "ss_hot loop ss bcs 85 $(1) $(1)";
 
-# Run 30 mismatch seeds of the wake-up at ss MOS, 0 C and the supply $(2)
-seeds = for seed in $$(seq 1 30); do \
-	  $(call cross,$(1),ss_cold_mismatch wakeup ss wcs 0 $(2) $(2) $$seed) \
-	done;
+# Write 30 mismatch seeds of the wake-up at ss MOS, 0 C and the supply $(1)
+seeds = for seed in $$(seq 1 30); do echo "ss_cold_mismatch wakeup ss wcs 0 $(1) $(1) $$seed"; done;
 
 # Start a block's record, and end it with the verdict
 fresh = rm -rf build/crossings/$(1) && mkdir -p build/crossings/$(1)
@@ -117,12 +127,12 @@ verdict = if [ -e build/crossings/$(1)/failed ]; then echo "== some crossing run
 crossings: extract
 	$(call fresh,skybiasgen)
 	{ \
-	$(call pairings,skybiasgen,1.08,1.32) \
-	$(call cross,skybiasgen,pd_low_ctl pdcur ff bcs 85 1.32 1.08) \
-	$(call cross,skybiasgen,load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u) \
-	$(call cross,skybiasgen,load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u) \
-	$(call seeds,skybiasgen,1.08) \
-	} $(call record,skybiasgen)
+	$(call pairings,1.08,1.32) \
+	echo "pd_low_ctl pdcur ff bcs 85 1.32 1.08"; \
+	echo "load_035 wakeup tt typ 27 1.2 1.2 - 4u 1u"; \
+	echo "load_075 wakeup tt typ 27 1.2 1.2 - 0.8u 4u"; \
+	$(call seeds,1.08) \
+	} | $(call run_all,skybiasgen,,skybiasgen) $(call record,skybiasgen)
 	@$(call verdict,skybiasgen)
 
 # The same crossings of the 3.3 V block, over its 2.97 to 3.63 V supply with PD from
@@ -130,26 +140,25 @@ crossings: extract
 crossings-hv: extract
 	$(call fresh,skybiasgen_hv)
 	{ \
-	$(call pairings,skybiasgen_hv,2.97,3.63) \
-	$(call cross,skybiasgen_hv,load_08 wakeup tt typ 27 3.3 3.3 - 8u 1u) \
-	$(call cross,skybiasgen_hv,load_13 wakeup tt typ 27 3.3 3.3 - 1u 2.4u) \
-	$(call seeds,skybiasgen_hv,2.97) \
-	} $(call record,skybiasgen_hv)
+	$(call pairings,2.97,3.63) \
+	echo "load_08 wakeup tt typ 27 3.3 3.3 - 8u 1u"; \
+	echo "load_13 wakeup tt typ 27 3.3 3.3 - 1u 2.4u"; \
+	$(call seeds,2.97) \
+	} | $(call run_all,skybiasgen_hv,,skybiasgen_hv) $(call record,skybiasgen_hv)
 	@$(call verdict,skybiasgen_hv)
 
 # Wake both blocks at the three locked corners with the output filter's Rf 15 % short and
 # 15 % long, recorded in doc/crossings.rst beside the crossings
-spread_run = $(CROSS) -block $(1) -rf $$scale $(2) || touch build/crossings/rf_spread/failed;
 spread = for scale in 0.85 1.15; do \
-	  $(call spread_run,$(1),tt_rf wakeup tt typ 27 $(2) $(2)) \
-	  $(call spread_run,$(1),ss_cold_rf wakeup ss wcs 0 $(3) $(3)) \
-	  $(call spread_run,$(1),ff_hot_rf wakeup ff bcs 85 $(4) $(4)) \
-	done;
+	  echo "$$scale tt_rf wakeup tt typ 27 $(1) $(1)"; \
+	  echo "$$scale ss_cold_rf wakeup ss wcs 0 $(2) $(2)"; \
+	  echo "$$scale ff_hot_rf wakeup ff bcs 85 $(3) $(3)"; \
+	done
 
 rf-spread: extract
 	rm -rf build/crossings/rf_spread && mkdir -p build/crossings/rf_spread
 	{ \
-	$(call spread,skybiasgen,1.2,1.08,1.32) \
-	$(call spread,skybiasgen_hv,3.3,2.97,3.63) \
+	$(call spread,1.2,1.08,1.32) | $(call run_all,skybiasgen,-rf,rf_spread); \
+	$(call spread,3.3,2.97,3.63) | $(call run_all,skybiasgen_hv,-rf,rf_spread); \
 	} 2>&1 | tee build/crossings/rf_spread/summary.txt | grep -v ': running in'
 	@if [ -e build/crossings/rf_spread/failed ]; then echo "== some runs failed, see build/crossings/rf_spread/summary.txt"; exit 1; fi

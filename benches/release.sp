@@ -78,8 +78,10 @@ foreach temp_c 0 85
     foreach device $comparator_vto
       alter $device = $&shift_b
     end
+    * Look for the release only on the ramp. From zero (uic) the kick gate can dip through
+    * kick_level in the first picoseconds, which the variant's extracted cell did at 0 C at tt.
     tran 10n 42u uic
-    meas tran itrip find i(vpa) when v(xrig.xstart.kick_g)=$&kick_level fall=1
+    meas tran itrip find i(vpa) when v(xrig.xstart.kick_g)=$&kick_level fall=1 from=2u
     let const.trip[const.run] = itrip
     setplot const
     let run = run + 1

@@ -44,11 +44,11 @@ set devices {
     ota         sbg_ota         sg13_lv_nmos  dp     inp   tail    xdut.xtop.xblock.xota     2
     copy        sbg_startup     sg13_lv_pmos  srep   vg    vdd     xrig.xstart               2
     comparator  sbg_startup     sg13_lv_nmos  sense  va    ctail   xrig.xstart               2
-    ma          sbg_mirror_hv   sg13_hv_pmos  va     vg    vdd     xdut.xtop.xblock.xmirror  0
-    mb          sbg_mirror_hv   sg13_hv_pmos  vb     vg    vdd     xdut.xtop.xblock.xmirror  0
-    ota         sbg_ota_hv      sg13_hv_pmos  d1     inp   common  xdut.xtop.xblock.xota     0
-    copy        sbg_startup_hv  sg13_hv_pmos  srep   vg    vdd     xrig.xstart               0
-    comparator  sbg_startup_hv  sg13_hv_pmos  sense  va    ctail   xrig.xstart               0
+    ma          sbg_mirror_hv   sg13_hv_pmos  va     vg    vdd     xdut.xtop.xblock.xmirror  8
+    mb          sbg_mirror_hv   sg13_hv_pmos  vb     vg    vdd     xdut.xtop.xblock.xmirror  8
+    ota         sbg_ota_hv      sg13_hv_pmos  d1     inp   common  xdut.xtop.xblock.xota     16
+    copy        sbg_startup_hv  sg13_hv_pmos  srep   vg    vdd     xrig.xstart               4
+    comparator  sbg_startup_hv  sg13_hv_pmos  sense  va    ctail   xrig.xstart               2
 }
 set used {
     release           {ma mb ota copy comparator}

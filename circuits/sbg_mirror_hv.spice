@@ -14,6 +14,7 @@ xmc TAIL VG VDD VDD sg13_hv_pmos w=32u l=2u ng=4
 * loop compensation, 1 pF on VG, the dominant pole
 xcc VG VDD cap_cmim w=25.8u l=25.8u
 
-* estimated wire load, ideal
-cwtail TAIL VDD 5f
+* end dummies, off
+xmdl VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmdr VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 .ends

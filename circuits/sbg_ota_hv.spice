@@ -7,8 +7,16 @@
 * and 80 um of width keeps the drain load on d1 and d2 near 26 fF. Bulk on VDD lifts the sources for headroom.
 * xm1 is 1.5 % wider on purpose, for a PTAT offset of about 0.5 mV that centres the
 * drift's bow over 0 to 85 C at the fast corner
-xm1 d1 INP common VDD sg13_hv_pmos w=81.2u l=2u ng=8
-xm2 d2 INN common VDD sg13_hv_pmos w=80u l=2u ng=8
+* 16 fingers of 5.075 and 5.0 um rather than 8 of 10.15 and 10, because the thick-oxide
+* PCell allows at most 10 um a finger. W, L and the ratio are unchanged.
+xm1 d1 INP common VDD sg13_hv_pmos w=81.2u l=2u ng=16
+xm2 d2 INN common VDD sg13_hv_pmos w=80u l=2u ng=16
+
+* end dummies of the pair's two rows, off
+xpd1 VDD VDD VDD VDD sg13_hv_pmos w=5u l=2u ng=1
+xpd2 VDD VDD VDD VDD sg13_hv_pmos w=5u l=2u ng=1
+xpd3 VDD VDD VDD VDD sg13_hv_pmos w=5u l=2u ng=1
+xpd4 VDD VDD VDD VDD sg13_hv_pmos w=5u l=2u ng=1
 
 * tail bound, 14 segments from TAIL to the pair, 0.5 V at 5 uA
 * With VG far down (a VDD ramp at 85 C) MC fed the pair 60 uA, the loads lifted the sources
@@ -34,6 +42,12 @@ xrt14 rt_14 common VSS rppd w=1u l=26.2u
 xm3 d1 d1 s3 VSS sg13_hv_nmos w=8u l=2u ng=5
 xm4 d2 d2 s4 VSS sg13_hv_nmos w=8u l=2u ng=5
 
+* dummies at the ends and at the centre of the load row, off
+* Five fingers a side can share a centroid only around a middle finger.
+xld1 VSS VSS VSS VSS sg13_hv_nmos w=1.6u l=2u ng=1
+xld2 VSS VSS VSS VSS sg13_hv_nmos w=1.6u l=2u ng=1
+xld3 VSS VSS VSS VSS sg13_hv_nmos w=1.6u l=2u ng=1
+
 * NMOS mirrors
 * eight fingers against the load's five: 4 uA a branch, twice the gain of four fingers, because
 * the output bank's gate filter about doubles the capacitance that VG carries below 1 MHz.
@@ -41,16 +55,28 @@ xm4 d2 d2 s4 VSS sg13_hv_nmos w=8u l=2u ng=5
 xm5 c5 d1 s5 VSS sg13_hv_nmos w=12.8u l=2u ng=8
 xm6 c6 d2 s6 VSS sg13_hv_nmos w=12.8u l=2u ng=8
 
+* end dummies of the mirror row, off
+xnd1 VSS VSS VSS VSS sg13_hv_nmos w=1.6u l=2u ng=1
+xnd2 VSS VSS VSS VSS sg13_hv_nmos w=1.6u l=2u ng=1
+
 * mirror cascodes
 * Gates on the pair's sources hold c5 and c6 near 0.78 V wherever OUT rests, so the mirrors' drains stay put.
 * W/L 1 at 4 uA sets that level.
 xm9 OUT common c5 VSS sg13_hv_nmos w=4u l=4u ng=1
 xm10 p common c6 VSS sg13_hv_nmos w=4u l=4u ng=1
 
+* end dummies of the cascode row, off
+xcd1 VSS VSS VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+xcd2 VSS VSS VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+
 * PMOS mirror
 * two fingers of 8/2 um a side at 4 uA, with R7 and R8
 xm7 p p s7 VDD sg13_hv_pmos w=16u l=2u ng=2
 xm8 OUT p s8 VDD sg13_hv_pmos w=16u l=2u ng=2
+
+* end dummies of the PMOS mirror row, off
+xmd1 VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmd2 VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 
 * clamps across R3 to R6
 * Off at the normal 0.25 to 0.27 V drop (0.7 nA at ff_hot), they let the loads take the whole tail in an
@@ -99,6 +125,10 @@ xr4_14 r4_14 r4_15 VSS rppd w=1u l=26.2u
 xr4_15 r4_15 r4_16 VSS rppd w=1u l=26.2u
 xr4_16 r4_16 VSS VSS rppd w=1u l=26.2u
 
+* end dummies of the row, off
+xr34d1 VSS VSS VSS rppd w=1u l=26.2u
+xr34d2 VSS VSS VSS rppd w=1u l=26.2u
+
 * R5 and R6, 10 segments, the same 0.27 V at the mirrors' 4 uA
 * R5, s5 to VSS
 xr5_1 s5 r5_2 VSS rppd w=1u l=26.2u
@@ -124,6 +154,10 @@ xr6_8 r6_8 r6_9 VSS rppd w=1u l=26.2u
 xr6_9 r6_9 r6_10 VSS rppd w=1u l=26.2u
 xr6_10 r6_10 VSS VSS rppd w=1u l=26.2u
 
+* end dummies of the row, off
+xr56d1 VSS VSS VSS rppd w=1u l=26.2u
+xr56d2 VSS VSS VSS rppd w=1u l=26.2u
+
 * R7 and R8, 8 segments, 0.22 V at 4 uA: divides the PMOS mirror's offset as 16 segments did at 2 uA
 * R7, VDD to s7
 xr7_1 VDD r7_2 VSS rppd w=1u l=26.2u
@@ -145,17 +179,8 @@ xr8_6 r8_6 r8_7 VSS rppd w=1u l=26.2u
 xr8_7 r8_7 r8_8 VSS rppd w=1u l=26.2u
 xr8_8 r8_8 s8 VSS rppd w=1u l=26.2u
 
-* estimated wire loads, ideal
-cwcommon common VSS 5f
-cwd1 d1 VSS 5f
-cwd2 d2 VSS 5f
-cwp p VSS 5f
-cwc5 c5 VSS 5f
-cwc6 c6 VSS 5f
-cws3 s3 VSS 5f
-cws4 s4 VSS 5f
-cws5 s5 VSS 5f
-cws6 s6 VSS 5f
-cws7 s7 VDD 5f
-cws8 s8 VDD 5f
+* end dummies of the row, off
+xr78d1 VSS VSS VSS rppd w=1u l=26.2u
+xr78d2 VSS VSS VSS rppd w=1u l=26.2u
+
 .ends

@@ -22,11 +22,9 @@ xcf VGO VDD cap_cmim w=44.7u l=44.7u
 * the kick fired every 260 ns.
 xcg VG VDD cap_cmim w=33.7u l=33.7u
 
-* end dummies, off, one finger of a unit each
-xmdl VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
-xmdr VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
-
-* estimated wire loads, ideal
-cwvg VG VDD 20f
-cwvgo VGO VDD 10f
+* end dummies, off, one finger of a unit each at both ends of both rows
+xmdl1 VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmdr1 VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmdl2 VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xmdr2 VDD VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 .ends

@@ -55,6 +55,9 @@ xrr29 rr_29 rr_30 VSS rppd w=1u l=26.2u
 xrr30 rr_30 rr_31 VSS rppd w=1u l=26.2u
 xrr31 rr_31 rr_32 VSS rppd w=1u l=26.2u
 xrr32 rr_32 VSS VSS rppd w=1u l=26.2u
+* end dummies, off
+xrrd1 VSS VSS VSS rppd w=1u l=26.2u
+xrrd2 VSS VSS VSS rppd w=1u l=26.2u
 
 * comparator of the tap against VA
 * A PMOS pair, because VA sits too low for a thick-oxide NMOS pair and its tail.
@@ -65,6 +68,12 @@ xci2 sense VA ctail ctail sg13_hv_pmos w=16u l=4u ng=2
 * long loads at low gm/Id, so their mismatch adds little at the input
 xcl1 cm cm VSS VSS sg13_hv_nmos w=2u l=20u ng=1
 xcl2 sense cm VSS VSS sg13_hv_nmos w=2u l=20u ng=1
+* end dummies, off
+* The pair's dummies share its well, so their terminals sit on ctail.
+xcid1 ctail ctail ctail ctail sg13_hv_pmos w=8u l=4u ng=1
+xcid2 ctail ctail ctail ctail sg13_hv_pmos w=8u l=4u ng=1
+xcld1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=20u ng=1
+xcld2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=20u ng=1
 
 * tail from VG, 5/16 of the branch current
 xct ctail VG VDD VDD sg13_hv_pmos w=20u l=2u ng=2
@@ -143,17 +152,4 @@ xrk16 rk_16 kick_r VDD rppd w=1u l=104.8u
 xkick kick_r kick_g kick_e VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xpre pre_tap pre_g kick_e VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xken kick_e pdb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-
-* estimated wire loads, ideal
-cwpdb pdb VSS 5f
-cwpdi pdi VSS 5f
-cwsense sense VSS 3f
-cwcm cm VSS 3f
-cwctail ctail VSS 3f
-cwkick kick_g VSS 3f
-cwkickp kick_p VSS 3f
-cwtap tap VSS 5f
-cwsrep srep VSS 5f
-cwdet det VSS 3f
-cwpre pre_g VSS 3f
 .ends

@@ -14,10 +14,12 @@ xmirror VG VA VB TAIL VDD sbg_mirror_hv
 xstartup PD VG VA VDD VSS sbg_startup_hv
 xout VG IOUT0 IOUT1 IOUT2 IOUT3 VDD sbg_outbank_hv
 
-* estimated wire loads between the blocks, ideal
-cwvg VG VSS 40f
-cwva VA VSS 15f
-cwvb VB VSS 15f
-cwtail TAIL VSS 10f
-cwpd PD VSS 5f
+* estimated wire loads between the blocks, ideal, until the top is drawn
+* Each is its route's length in the floorplan of doc/datasheet.md at 0.11 fF/um, as in the
+* 1.2 V top.
+cwvg VG VSS 23f
+cwva VA VSS 20f
+cwvb VB VSS 17f
+cwtail TAIL VSS 5f
+cwpd PD VSS 3f
 .ends

@@ -472,3 +472,41 @@ preprocessed module under a fixed name in the temporary folder and deletes it af
 loading, so the two faults' `make -B gds`, run at once, raced on it. Every KLayout run of
 the Makefile now has a temporary folder of its own. Covered by the faults check of
 signoff/skybiasgen.toml.
+
+Drawing the variant's blocks
+----------------------------
+
+The notes below were met while the variant's four blocks were drawn, in `signoff sim
+signoff/sbg_blocks_hv.toml` of each block's own testbench on its extraction.
+
+OTA drains side by side
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn OTA read 58.4 deg in block_ota_hv at ss_cold, against 65.3 deg on its
+schematic. d1 and d2 ran on neighbouring Metal3 tracks, 16 fF apart, which counts twice
+for the differential signal and cost 3.6 deg. Their taps now join the middle of the rows,
+and the channel's track table keeps the two nets off neighbouring levels, so the margin is
+62.0 deg. Each still carries about 40 fF, because it spans the pair's quad and the
+60 um mirror row. Covered by the ota_phase_margin row.
+
+Start-up testbench from zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An earlier drawing of the variant's start-up cell stopped block_startup_hv at ff_hot on a
+time step of 0.6 ps. The testbench started its transient from zero (uic), where the
+pre-pull's latch of det and pre_g is undefined, and the run converged or not with a few fF
+on those two nets. The testbench now starts from the operating point with PD high, which
+resets the latch, and gives the same figures on the final drawing. Covered by the
+startup_kick_release and startup_pd_release rows.
+
+Release read at the start of the ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first `signoff run signoff/skybiasgen_hv.toml` on the five extractions read
+release_high as 739.6 % at tt. At 0 C the extracted start-up cell's kick gate dipped
+through kick_level 31 ps into the transient, which starts from zero (uic), and the
+testbench took that as the release, at 70.5 uA of branch current. The kick let go on the
+ramp at 7.70 uA, 30.1 us in (a copy of that run's deck, nominal case at 0 C, with the
+search started at 2 us). The testbench now looks for the release only after 2 us, where
+the ramp starts; the other corners and the 1.2 V block read the same. Covered by the
+release_low and release_high rows.

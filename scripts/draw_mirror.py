@@ -1,4 +1,4 @@
-# Draw the branch mirror
+# Draw the branch mirror of either block
 
 import os
 import sys
@@ -6,12 +6,27 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sbg_draw import Drawing, fail  # noqa: E402
 
-gds_path = globals().get("out", "build/gds/sbg_mirror.gds")
+cell_name = globals().get("cell", "sbg_mirror")
+gds_path = globals().get("out", f"build/gds/{cell_name}.gds")
 
-# Finger row, one 8/2 um finger a letter
-# MA and MB share the centroid of the row and MC sits on it.
-row_map = "DABCBAD"
-drains = {"A": "VA", "B": "VB", "C": "IBN"}
+# Finger rows, one 8/2 um finger a letter
+# MA and MB share the centroid of the row and MC sits on it. The variant's units are eight
+# fingers and MC four, in a row that reads the same from both ends.
+variants = {
+    "sbg_mirror": {
+        "device": "pmos", "row": "DABCBAD", "tail": "IBN",
+        "counts": {"A": 2, "B": 2, "C": 1, "D": 2},
+    },
+    "sbg_mirror_hv": {
+        "device": "pmosHV", "row": "D" + "ABCABABCAB" + "BACBABACBA" + "D", "tail": "TAIL",
+        "counts": {"A": 8, "B": 8, "C": 4, "D": 2},
+    },
+}
+if cell_name not in variants:
+    fail("draw_mirror", f"no table for the cell {cell_name}")
+variant = variants[cell_name]
+row_map = variant["row"]
+drains = {"A": "VA", "B": "VB", "C": variant["tail"]}
 finger_w, finger_l = 8.0, 2.0
 pitch = 3.6
 activ_w = finger_l + 0.68
@@ -22,7 +37,7 @@ def finger_centre(k):
 
 
 # Check the placement map before anything is drawn
-expected = {"A": 2, "B": 2, "C": 1, "D": 2}
+expected = variant["counts"]
 for kind, count in expected.items():
     if row_map.count(kind) != count:
         fail("draw_mirror", f"row {row_map} has {row_map.count(kind)} fingers of {kind}, "
@@ -39,12 +54,12 @@ for kind in "BC":
     if abs(centroids[kind] - centroids["A"]) > 1e-6:
         fail("draw_mirror", "centroid of %s at %.3f um differs from the centroid of A at %.3f um"
              % (kind, centroids[kind], centroids["A"]))
-print("draw_mirror: placement map %s checked, centroids of A, B and C at %.2f um"
-      % (row_map, centroids["A"]))
+print("draw_mirror: placement map %s of %s checked, centroids of A, B and C at %.2f um"
+      % (row_map, cell_name, centroids["A"]))
 
-drawing = Drawing("sbg_mirror")
+drawing = Drawing(cell_name)
 box, via = drawing.box, drawing.via
-finger = drawing.pcell("pmos", w=f"{finger_w}u", l=f"{finger_l}u", ng=1)
+finger = drawing.pcell(variant["device"], w=f"{finger_w}u", l=f"{finger_l}u", ng=1)
 
 # Lay out the ring, the drain tracks and the capacitor around the row
 row_left, row_right = 0.0, (len(row_map) - 1) * pitch + activ_w
@@ -52,7 +67,7 @@ ring_left, ring_right = row_left - 1.9, row_right + 0.9
 ring_bottom, ring_top = -2.4, finger_w + 2.0
 gate_y = finger_w + 0.6
 vdd_y = ring_top + 0.5
-track_y = {"IBN": ring_bottom - 1.0, "VB": ring_bottom - 2.2, "VA": ring_bottom - 3.4}
+track_y = {variant["tail"]: ring_bottom - 1.0, "VB": ring_bottom - 2.2, "VA": ring_bottom - 3.4}
 mim_size = 25.8
 mim_x, mim_y = ring_right + 1.0 + 4.6, ring_bottom + 0.6
 stack_x = mim_x - 0.6 - 1.5
@@ -112,6 +127,10 @@ for y in (ring_bottom - ring_width, ring_top):
 box("NWell", ring_left - 0.24, ring_bottom - ring_width - 0.24,
     ring_right + ring_width + 0.24, ring_top + ring_width + 0.24)
 drawing.label("Metal1", "VDD", ring_left + 0.5, ring_top + 0.5)
+
+# Cover the thick-oxide row with one marker, because the fingers' own markers leave gaps
+if variant["device"] == "pmosHV":
+    box("ThickGateOx", row_left - 0.62, -0.62, row_right + 0.62, finger_w + 0.62)
 
 # Place the compensation capacitor, top plate on VG
 cap = drawing.pcell("cmim", w=f"{mim_size}u", l=f"{mim_size}u")

@@ -73,12 +73,12 @@ The 3.3 V variant shares sbg_core and has blocks of its own.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of about 160 um2 a device (xm1 1.5 % wider for its drift trim) behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, the mirrors at 1.6 times the loads' current, PMOS output mirror, clamps for overload |
-| sbg_mirror_hv | VG VA VB TAIL VDD | MA and MB (64/2 um in eight fingers), MC of half a unit into TAIL, 1 pF cap_cmim from VG to VDD |
-| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick through 40 rppd units in an NWell on VDD |
-| sbg_outbank_hv | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four thick-oxide units equal to MA, dummies at both ends, their gates on VGO behind Rf (two rppd segments of 1/22 um, 11.5 kOhm) with Cf (3.0 pF) to VDD, and 1.7 pF from VG to VDD |
+| sbg_ota_hv | INP INN OUT TAIL VDD VSS | current-mirror OTA: PMOS pair of about 160 um2 a device (xm1 1.5 % wider for its drift trim) behind a tail resistor, NMOS loads and mirrors degenerated with rppd and cascoded, the mirrors at 1.6 times the loads' current, PMOS output mirror, clamps for overload; drawn by scripts/draw_ota_hv.py |
+| sbg_mirror_hv | VG VA VB TAIL VDD | MA and MB (64/2 um in eight fingers), MC of half a unit into TAIL, in one row with end dummies, 1 pF cap_cmim from VG to VDD; drawn by scripts/draw_mirror.py |
+| sbg_startup_hv | PD VG VA VDD VSS | PD buffer, VG pull-up, half-unit branch copy into a replica of two Rb, PMOS-input comparator with a rail-to-rail second stage, both biased from VG, a pre-pull of VG, kick through 40 rppd units in an NWell on VDD; drawn by scripts/draw_startup_hv.py |
+| sbg_outbank_hv | VG IOUT0 IOUT1 IOUT2 IOUT3 VDD | four thick-oxide units equal to MA, in two rows of 18 fingers with end dummies, their gates on VGO behind Rf (two rppd segments of 1/22 um, 11.5 kOhm) with Cf (3.0 pF) to VDD, and 1.7 pF from VG to VDD; drawn by scripts/draw_outbank_hv.py |
 | skybiasgen_hv | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 | top level, skybiasgen_hv_open with its loop closed |
-| skybiasgen_hv_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and their estimated wire loads, with the loop open between OUT and VG |
+| skybiasgen_hv_open | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 OUT VG | the blocks and the estimated wire loads between them (from the variant's floorplan in doc/datasheet.md), with the loop open between OUT and VG |
 
 Neither block has logic. PD is a level that a transistor-level buffer in the start-up
 cell receives, and the kick is analog, so there is no logic testbench, reset test in
@@ -106,9 +106,10 @@ accuracy, drift and mismatch alone.
 
 ## Layout
 
-Every block of the 1.2 V block is drawn by a short KLayout script of its own with the
-kit's PCells (`make gds` runs them all into build/gds/). The variant's four blocks of its
-own are not drawn yet.
+Every block of both blocks is drawn by a short KLayout script with the kit's PCells
+(`make gds` runs them all into build/gds/). The variant's mirror comes from the 1.2 V
+block's script with a table of its own; its OTA, start-up cell and output bank have
+scripts of their own.
 
 ### Core
 
@@ -194,23 +195,75 @@ its filter's time constant, about 4.6 of them to 1 %.
 The planted fault outbank_row_off_centroid types the output row as 0 0 1 1 2 2 3 3, and
 the script's own check stops it before a GDS is written.
 
+### The variant's blocks
+
+The variant's four blocks of its own are drawn the same way, in thick-oxide PCells
+(pmosHV and nmosHV) under one ThickGateOx box for each group of neighbours. Sizes, wiring
+and the block rows are the figures of `signoff run signoff/sbg_blocks_hv.toml` in the run
+of the Results below (R27 of the datasheet), SIGNOFF PASS.
+
+| Cell | Size | Area | Wiring | Arrangement | Own check before writing |
+|---|---|---|---|---|---|
+| sbg_mirror_hv | 113.32 by 30.70 um | 3478.9 um2 | 111.7 fF | drawn by scripts/draw_mirror.py (`-rd cell=sbg_mirror_hv`): 22 fingers of 8/2 um in one row that reads the same from both ends, D A B C A B A B C A B B A C B A B A C B A D, in an ntap ring, with the 1 pF cap_cmim beside it | eight fingers each of MA and MB, four of MC, a dummy at each end, one centroid for MA, MB and MC |
+| sbg_ota_hv | 102.10 by 118.84 um | 12133 um2 | 709.3 fF | the pair as a cross-coupled quad of 8-finger PCells (D A B D under D B A D), xm1's fingers 5.075 um against xm2's 5.0 um; the loads (D A B B A A D B B A B A D), mirrors, cascodes and PMOS mirror each in one interdigitated row with end dummies; R3 and R4, R5 and R6, R7 and R8 in ABBA rows with end dummies, the tail resistor in a row of its own; an NWell with an ntap ring over the PMOS rows and a ptap ring with bars across the block | every device's model, size, fingers and nets against the schematic, each resistor chain walked end to end, one centroid for each pair, the interleave of each resistor pair, and no two nets' vertical wires touching |
+| sbg_startup_hv | 114.77 by 77.97 um | 8948.6 um2 | 587.1 fF | two rows of MOS that nest into each other between two channels, the comparator pair D A B B A D in its own well on ctail and its loads as a stacked D A B B A D, the copy as one PCell of four 8 um fingers, the replica's 32 segments with the tap's halves in one row with end dummies, the long kick segments across the bottom and the short ones in an island, both in NWells on VDD | every MOS and rppd against the schematic, the copy's finger width against MA's, one centroid for the pair and for the loads, the tap's halves side by side, the kick chain over VDD, and NWell spacing between nets |
+| sbg_outbank_hv | 81.40 by 74.24 um | 6043.1 um2 | 198.9 fF | two rows of 18 fingers, each D 0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 0 D, mirrored about the centre line with the four output tracks between them; Rf upright in the ring's NWell at the left, Cg and Cf side by side below | finger counts and widths, Rf's segments and the filter's nets against the schematic, the dummies, every output's centroid on the array's centre in both axes |
+
+| sbg_mirror_hv | sbg_outbank_hv |
+|---|---|
+| ![sbg_mirror_hv](doc/sbg_mirror_hv.png) | ![sbg_outbank_hv](doc/sbg_outbank_hv.png) |
+
+| sbg_ota_hv | sbg_startup_hv |
+|---|---|
+| ![sbg_ota_hv](doc/sbg_ota_hv.png) | ![sbg_startup_hv](doc/sbg_startup_hv.png) |
+
+The thick-oxide PCell draws at most 10 um a finger, so the OTA's pair is 16 fingers a
+device in place of the schematic's 8 of 10.15 and 10 um, with W, L and xm1's extra 1.5 %
+kept. The dummies that the scripts draw are in the schematics, and each drawn block's
+estimated wire loads are gone. The start-up cell covers 8949 um2, against 21270 um2 for
+the 1.2 V cell. Magic extracts every finger of a multi-finger PCell as a device of its
+own, so MA and MB are eight devices each, the OTA's xm1 sixteen, the copy four and the
+comparator's xci2 two, the counts that benches/shifted.tcl expects.
+
+signoff/sbg_blocks_hv.toml signs off the four blocks with one row each on its own
+extraction (two for the start-up cell), and each limit is that block's share of the
+variant's wake-up or loop budget. The testbenches are those of the 1.2 V blocks with the
+variant's levels (VG about 0.8 V below VDD, an OTA load of 4.6 pF, thick-oxide next-stage
+loads). The start-up cell's testbench holds VG at a unit's rest through 1 mS clamped at
+20 uA, which stands in for the OTA.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Schematic, tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|---|
+| ota_phase_margin | OTA phase margin into 4.6 pF | at least 60 deg (the loop's target) | 63.8 deg | 62.0 deg | 66.2 deg | 66.9 / 65.3 / 69.1 deg |
+| mirror_slew | VG falls 100 mV under the 8 uA that the OTA's output sinks | 600 ns (loop settling) | 24.9 ns | 25.2 ns | 24.5 ns | 25.2 / 25.4 / 24.8 ns |
+| startup_kick_release | VA falls 10 % below the tap, to kick_g through VDD/2 | 250 ns (kick and sense) | 113.0 ns | 100.2 ns | 142.7 ns | 93.8 / 81.3 / 121.2 ns |
+| startup_pd_release | PD through VDD/2 to VG leaving VDD by 50 mV | 40 ns (PD buffer) | 4.29 ns | 4.66 ns | 3.70 ns | 4.17 / 4.52 / 3.58 ns |
+| outbank_settle | worst output to 1 % after a 20 mV step of VG, through the filter | 600 ns (loop settling) | 158.1 ns | 202.7 ns | 118.2 ns | 160.2 / 204.7 / 120.1 ns |
+
+The schematic column is `signoff sim signoff/sbg_blocks_hv.toml BENCH --schematic` at each
+corner on the drawn blocks' schematics (dummies in, loads out), except the mirror's, which
+was run before its dummies went in, with its 5 fF estimate on TAIL. The OTA's wiring costs
+3 to 3.3 deg, mostly the 40 fF that each of d1 and d2 carries across the pair's quad and
+the mirror row. The start-up cell's release is 20 ns slower, mostly through the 16.7 fF on
+sense. The planted fault mirror_hv_row_off_centroid types the mirror's row as two runs of
+A A A A B B B B C C, and the script's own check stops it before a GDS is written.
+
 ## Results
 
-The rows of signoff/skybiasgen.toml simulate all five blocks of the 1.2 V block from their
-extractions (signoff's netlists folder of each run holds sbg_core, sbg_ota, sbg_mirror,
-sbg_startup and sbg_outbank as extracted), with the top's estimated loads between them.
-The rows of signoff/skybiasgen_hv.toml simulate the extracted core with the variant's
-other four blocks as schematics. core_current is the drawn core alone in
-signoff/sbg_core.toml, and the four block rows above are in signoff/sbg_blocks.toml.
-Every figure comes from `signoff run` of signoff/skybiasgen.toml, signoff/sbg_blocks.toml
-and signoff/skybiasgen_hv.toml in the work trees of commits c97cea1 and 274145e, whose
-circuits and testbenches are the same (R19 to R21 of the datasheet), and each ended in
-SIGNOFF PASS. sbg_core and its figures are unchanged since the datasheet's R2. doc/datasheet.md holds the same figures with the
-crossings, the noise and the model's coefficients.
+The rows of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml simulate all five
+blocks of their block from their extractions (signoff's netlists folder of each run holds
+sbg_core and the block's four others as extracted), with the top's estimated loads
+between them. core_current is the drawn core alone in signoff/sbg_core.toml, and the block
+rows above are in signoff/sbg_blocks.toml and signoff/sbg_blocks_hv.toml. The 1.2 V
+block's figures come from `signoff run` of signoff/skybiasgen.toml and
+signoff/sbg_blocks.toml in the work trees of commits c97cea1 and 274145e, whose circuits
+and testbenches are the same (R19 and R20 of the datasheet), and the variant's from R27 and
+R28. Each run ended in SIGNOFF PASS. sbg_core and its figures are unchanged since the
+datasheet's R2. doc/datasheet.md holds the same figures with the crossings, the noise and
+the model's coefficients.
 
-signoff's own table and values.csv label the rows of both block configurations
-"schematic", although the netlists of every run of the 1.2 V configuration are the five
-extractions.
+signoff's own table and values.csv label the rows of both whole-block configurations
+"schematic", although the netlists of every run are the five extractions.
 
 ### 1.2 V block
 
@@ -285,43 +338,61 @@ Corners: tt (3.3 V, 27 C), ss_cold (ss MOS, worst-case passives and npn, 2.97 V,
 ff_hot (ff MOS, best-case passives and npn, 3.63 V, 85 C), with PD from logic of the
 same supply.
 
-| Row | Limit | tt | ss_cold | ff_hot | Core |
-|---|---|---|---|---|---|
-| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.11 uA | extracted |
-| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.64 us | 0.77 us | 0.52 us | extracted |
-| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.19 | 1.14 | 1.31 | extracted |
-| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.159 % | 0.115 % | 0.211 % | extracted |
-| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0066 % | 0.0085 % | 0.0106 % | extracted |
-| Supply steps over 2.97 to 3.63 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 5.42 % | 5.67 % | 5.19 % | extracted |
-| Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.28 us | 0.30 us | 0.27 us | extracted |
-| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0100 | | | extracted |
-| Phase margin (phase_margin) | 50 deg | 70.5 deg | 70.6 deg | 72.5 deg | extracted |
-| Power-down current (pd_current) | 100 nA at ff_hot | | | 9.4 nA | extracted |
-| Active current less outputs (active_current) | 50 uA at tt | 42.8 uA | | | extracted |
-| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.11 uA | extracted |
-| Start-up on a ramp to 2.97 V at ff_hot, PD low (startup_hot_low, own row) | 8.5 to 11.5 uA | | | 11.12 uA | extracted |
-| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 55.9 % | 56.0 % | 55.9 % | extracted |
-| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.7 % | 83.8 % | 83.6 % | extracted |
-| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.82 us | | extracted |
-| Imbalance applied in that wake, MB against MA (imbalance_applied, own row) | at least 2.1 % | | 2.97 and 3.14 % | | extracted |
-| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0001 % | 0.0001 % | 0.0004 % | extracted |
-| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.159 % | 0.115 % | 0.211 % | extracted |
-| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.06 uA | 9.19 uA | 11.11 uA | extracted |
-| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0001 | 0.0000 | 0.0005 | extracted |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Iout, each output (iout_typ, iout) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA |
+| Wake-up to 1 %, worse of two wakes (wakeup) | 2 us (1 us stretch) | 0.65 us | 0.78 us | 0.55 us |
+| Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.28 | 1.22 | 1.39 |
+| Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.156 % | 0.117 % | 0.207 % |
+| Line, VDD 2.97 to 3.63 V (line) | 1.5 % | 0.0089 % | 0.0109 % | 0.0084 % |
+| Supply steps over 2.97 to 3.63 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 6.50 % | 7.01 % | 6.09 % |
+| Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.31 us | 0.33 us | 0.30 us |
+| Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0145 | | |
+| Phase margin (phase_margin) | 50 deg | 71.2 deg | 68.5 deg | 71.0 deg |
+| Power-down current (pd_current) | 100 nA at ff_hot | | | 7.3 nA |
+| Active current less outputs (active_current) | 50 uA at tt | 42.8 uA | | |
+| Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA |
+| Start-up on a ramp to 2.97 V at ff_hot, PD low (startup_hot_low, own row) | 8.5 to 11.5 uA | | | 11.12 uA |
+| Kick release, earliest at 85 C with three-sigma shifts (release_low, own row) | at least 55 % | 56.0 % | 56.2 % | 56.0 % |
+| Kick release, latest at 0 C with three-sigma shifts (release_high, own row) | at most 85 % | 83.8 % | 84.0 % | 83.7 % |
+| Wake-up with MB 2.5 mV off MA (wakeup_imbalance, own row) | 2 us | | 0.82 us | |
+| Imbalance applied in that wake, MB against MA over every finger (imbalance_applied, own row) | at least 2.1 % | | 2.97 and 3.14 % | |
+| Model against transistors, worst of six temperatures outside the fit (model) | 1 % | 0.0001 % | 0.0001 % | 0.0004 % |
+| Model drift over 0 to 85 C (model_drift, own row) | 2.5 % | 0.156 % | 0.117 % | 0.207 % |
+| Model Iout at the corner's temperature (model_iout_typ, model_iout, own rows) | 9.5 to 10.5 uA (tt), 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA |
+| Model drift against the transistors' drift (model_drift_gap, own row) | 0.2 points | 0.0001 | 0.0000 | 0.0005 |
 
-The variant's wakeup_peak row is met, so it has left signoff/pending, and its earlier
-attempts stay recorded in doc/attempts/. The stretch of 1.2 is missed at ff_hot (1.31),
-which signoff/pending lists. Against the run of commit c064a42, before the output filter,
-the wake took 0.74 to 0.78 us and peaked at 1.82 to 1.88, supply steps moved IOUT0 by 42
-to 62 % and it came back within 1 % after 0.85 to 0.96 us (the supply-step testbench on
-the tree of d1c5df6), the phase margin read 63.8 to 68.5 deg, the active current 38.8 uA
-and the power-down current 7.4 nA. The OTA's doubled output branches draw 4 uA more
-when active. The mismatch moved from 0.0125
-to 0.0100, because the OTA's and the bank's new devices change what the fixed seeds
-draw. The planted fault hv_ota_inputs_swapped (the OTA's inputs swapped in the top) is
-caught on iout_typ, and hv_filter_shorted (the bank's gate line wired to VG, which shorts
-Rf) on wakeup_peak. The row startup_hot_low keeps the case in which the crossing runs
-found the variant locked at 143 uA.
+The wakeup_peak row is met at every corner, and its stretch of 1.2 is missed at tt and
+ff_hot (1.28 and 1.39), which signoff/pending lists. The planted fault
+hv_ota_inputs_swapped (the OTA's inputs swapped in the top) is caught on iout_typ, and
+hv_filter_shorted (the bank's gate line and Cf wired to VG in the schematic and in the
+layout script, which shorts Rf) on wakeup_peak. The row startup_hot_low keeps the case in
+which the crossing runs found the variant locked at 143 uA.
+
+### What moved between the variant's schematic blocks and their extractions
+
+Against `signoff run signoff/skybiasgen_hv.toml` with the four blocks as schematics (R29,
+in a work tree of commit 1bc898d), the run on the five extractions (R28) moved row by
+row as follows. R29 gives the mismatch as 0.0147, not the 0.0100 that R21 recorded for
+the same circuits and testbenches. That difference was not looked into.
+
+| Row | Moved by | Why |
+|---|---|---|
+| iout_typ, iout, startup, startup_hot_low, model_iout | under 0.005 % (9.1934 to 9.1933 uA at ss_cold, 11.1146 to 11.1151 uA at ff_hot) | not looked into; the 1.2 V block's outputs fell by 1 % when its blocks were drawn |
+| wakeup | +0.010, +0.007 and +0.023 us | the blocks' own wiring in place of the estimates; not separated |
+| wakeup_peak | +0.084, +0.078 and +0.080 | the drawn start-up cell lets the kick go about 20 ns later (its own row, 93.8 to 113.0 ns at tt on the schematic and the extraction), so VG overshoots further; not separated further |
+| drift, drift_flat, model_drift | 0.159, 0.115 and 0.211 % to 0.156, 0.117 and 0.207 % | not separated |
+| line | +0.0023, +0.0024 and -0.0022 points | not looked into |
+| supply_step_excursion | 5.42, 5.67 and 5.19 % to 6.50, 7.01 and 6.09 % | the drawn wiring on VG and in the bank; not separated |
+| supply_step_recovery | +0.028, +0.026 and +0.034 us | as supply_step_excursion |
+| mismatch | 0.0147 to 0.0145 | each finger now draws its own mismatch, and the fixed seeds draw other values |
+| phase_margin | +0.6, -2.1 and -1.5 deg | the OTA's drawn wiring, which costs 3 to 3.3 deg in its own testbench; not separated further |
+| pd_current | 9.4 to 7.3 nA | not looked into |
+| active_current | under 0.01 uA | follows the branch current |
+| release_low, release_high | +0.1 to +0.2 points where both runs read the release | not separated; the release testbench now looks for the release only on VG's ramp, because in the first run on the extractions the kick gate dipped at the start of a transient and release_high read 739.6 % at tt (doc/failures.rst) |
+| wakeup_imbalance | +0.009 us | as wakeup |
+| imbalance_applied | unchanged | the same shift on each of MB's eight fingers |
+| model, model_drift_gap | under 0.0001 points | the model follows the transistors |
 
 The crossings that the locked corners leave out are recorded for both blocks in
 doc/crossings.rst.
@@ -391,8 +462,9 @@ fail `make test`.
 | scripts/sbg_core.units | the core's unit counts, read by both generators below |
 | scripts/gen_core.tcl | writes circuits/sbg_core.spice |
 | scripts/draw_core.py | draws the core into build/gds/sbg_core.gds (KLayout) |
-| scripts/draw_mirror.py, draw_ota.py, draw_startup.py, draw_outbank.py | draw the other four blocks of the 1.2 V block into build/gds/ (KLayout) |
-| scripts/sbg_draw.py | the drawing helpers that those four scripts share |
+| scripts/draw_mirror.py, draw_ota.py, draw_startup.py, draw_outbank.py | draw the other four blocks of the 1.2 V block into build/gds/ (KLayout); draw_mirror.py draws sbg_mirror_hv too, from its own table |
+| scripts/draw_ota_hv.py, draw_startup_hv.py, draw_outbank_hv.py | draw the variant's OTA, start-up cell and output bank (KLayout) |
+| scripts/sbg_draw.py | the drawing helpers that those scripts share |
 | scripts/render_block.py | renders each drawn block's GDS to doc/sbg_NAME.png (KLayout) |
 | scripts/crossing.tcl | runs a testbench at a corner pairing that signoff/ does not list, optionally with the output filter's Rf scaled |
 | benches/ | ngspice testbenches, one for each transistor row, shared by both blocks; supply_step.sp steps VDD over its range while the block is active, and noise.sp writes IOUT0's noise spectrum |
@@ -400,11 +472,10 @@ fail `make test`.
 | benches/measure.tcl, benches/post.tcl | the project's measurements, and the post script of the transient testbenches |
 | benches/model.tcl | the model testbench |
 | benches/shifted.tcl | the release and imbalanced-wake testbenches, which find every finger of each shifted device by its nets |
-| benches/block_*.sp | the testbenches of the four drawn blocks' own rows |
+| benches/block_*.sp | the testbenches of the drawn blocks' own rows, four for each block |
 | models/skybiasgen.va | the Verilog-A model |
 | scripts/plot_datasheet.tcl | draws doc/plots from the last sign-off run of either block (gnuplot) |
-| scripts/device_area.tcl | sums the device area of the variant's blocks, which are not drawn |
 | tests/measure_test.tcl, tests/cases/ | tests of the measurements and their inputs (some written by tests/cases/generate.tcl) |
-| signoff/ | the locked limits, the four configurations (skybiasgen, skybiasgen_hv, sbg_core, sbg_blocks), and the pending list |
+| signoff/ | the locked limits, the five configurations (skybiasgen, skybiasgen_hv, sbg_core, sbg_blocks, sbg_blocks_hv), and the pending list |
 | tests/faults/ | planted faults that signoff applies to a copy |
 | doc/ | datasheet, design review, design failures, crossing records, the records of the variant's peak attempts (doc/attempts/), the drawn blocks' pictures and the datasheet's curves (generated) |

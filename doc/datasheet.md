@@ -360,13 +360,41 @@ signoff/skybiasgen_hv.toml`.
 
 ### Area
 
-| Part | Area | Source |
-|---|---|---|
-| sbg_core, drawn, shared with the 1.2 V block | 8756.7 um2 (79.06 by 110.76 um) | L, R2 |
-| sbg_ota_hv, sbg_mirror_hv, sbg_startup_hv and sbg_outbank_hv | 9630.0 um2 of devices, an estimate before spacing and routing; 3134 um2 of it is the output bank's two cap_cmim | R10 |
+Every block of the variant is drawn. The top is not, so its area is the drawn cells in the
+floorplan below, in two rows with 6 um routing channels between the cells and between the
+rows.
 
-The OTA holds 82 rppd segments for its degeneration and its tail, and 2658 um2 of the
-devices' area is the OTA's. The start-up cell's kick resistor is 1048 um2.
+| Part | Size | Area | Source |
+|---|---|---|---|
+| sbg_core, shared with the 1.2 V block | 79.06 by 110.76 um | 8756.7 um2 | L, R2 |
+| sbg_ota_hv | 102.10 by 118.84 um | 12133 um2 | L, R27 |
+| sbg_mirror_hv | 113.32 by 30.70 um | 3478.9 um2 | L, R27 |
+| sbg_startup_hv | 114.77 by 77.97 um | 8948.6 um2 | L, R27 |
+| sbg_outbank_hv | 81.40 by 74.24 um | 6043.1 um2 | L, R27 |
+| Drawn cells together | | 39360 um2 | |
+| Whole block, floorplan estimate | 274.56 by 202.81 um | 55684 um2, of which 16324 um2 is channels and spare room | |
+
+| Row | Cells, from the left | Height |
+|---|---|---|
+| top | sbg_startup_hv, then sbg_mirror_hv | 77.97 um |
+| channel | VG, VA | 6 um |
+| bottom | sbg_core, then sbg_ota_hv, then sbg_outbank_hv, 6 um apart | 118.84 um |
+
+The routes between the cells in this floorplan are about 210 um for VG, 185 um for VA,
+155 um for VB, 45 um for TAIL and 25 um for PD. At the 1.2 V block's 0.11 fF/um they give
+the top's estimated loads of 23, 20, 17, 5 and 3 fF (40, 15, 15, 10 and 5 fF before, which
+also stood in for the blocks' own wiring). The OTA's 88 rppd segments take most of its
+area, and the output bank's two cap_cmim 3134 um2 of its 6043 um2.
+
+The variant's blocks, rendered from their GDS by scripts/render_block.py:
+
+| sbg_mirror_hv | sbg_outbank_hv |
+|---|---|
+| ![sbg_mirror_hv](sbg_mirror_hv.png) | ![sbg_outbank_hv](sbg_outbank_hv.png) |
+
+| sbg_ota_hv | sbg_startup_hv |
+|---|---|
+| ![sbg_ota_hv](sbg_ota_hv.png) | ![sbg_startup_hv](sbg_startup_hv.png) |
 
 ### Model
 
@@ -397,7 +425,6 @@ from the model except in the model's own table.
 | R2 | `signoff run signoff/sbg_core.toml` on commit 9cee76f, SIGNOFF PASS; the core is unchanged since, and the `.ci/run` of R15 gave the same core_current and area |
 | R4 | `signoff sim signoff/skybiasgen.toml noise --corner C` for each corner, on commit 9cee76f |
 | R9 | `signoff sim signoff/skybiasgen_hv.toml noise --corner C` for each corner, on the circuits and testbenches of commit 4a70ee6 |
-| R10 | `tclsh scripts/device_area.tcl skybiasgen_hv` on commit c97cea1, W x L of every device summed |
 | R11 | `signoff run signoff/skybiasgen.toml` from `.ci/run` on a clean clone of commit 05678fa, SIGNOFF PASS |
 | R12 | `signoff run signoff/skybiasgen_hv.toml` from the same `.ci/run`, SIGNOFF OPEN with the row wakeup_peak pending |
 | R13 | `make crossings` on the tree of commit 05678fa (its circuits and testbenches), recorded in doc/crossings.rst |
