@@ -4,13 +4,13 @@ Crossing runs
 The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and
 high supply. The runs below take the other pairings that the specification's ranges
 allow, outside CI. Every block that has a layout key in the block's configuration runs
-from its extraction, so the 1.2 V block runs on all five extractions and the variant on
-the extracted core with its other four blocks as schematics. ``make crossings`` and
-``make crossings-hv`` first write ``build/extracted/`` with ``signoff extract``, and
-``scripts/crossing.tcl`` writes each deck from the shared testbench, the block's include
-and the kit's corner sections. It stops if a drawn block's extraction is missing, and
-names the extracted blocks in every result line. ``build/crossings/BLOCK/summary.txt``
-keeps the printed figures.
+from its extraction, so both blocks run on all five of their extractions. ``make
+crossings`` and ``make crossings-hv`` first write ``build/extracted/`` with ``signoff
+extract``, and ``scripts/crossing.tcl`` writes each deck from the shared testbench, the
+block's include and the kit's corner sections. It stops if a drawn block's extraction is
+missing, and names the extracted blocks in every result line. The targets run six
+crossings at once (``CROSS_JOBS``), each in its own folder on one ngspice thread, and
+``build/crossings/BLOCK/summary.txt`` keeps the printed figures.
 
 1.2 V block
 -----------
@@ -96,13 +96,13 @@ runs at the three locked corners in CI.
 3.3 V variant
 -------------
 
-``make crossings-hv`` first ran on the tree of commit 4a70ee6, and again on that of 05678fa
-after the drift trim and the weaker kick. The table gives the runs on the tree of commit
-3c773ee, with the output filter, the kick of 40 units in an NWell and the OTA's doubled
-output branches, whose variant circuits and testbenches equal those of c97cea1. All 43
-runs ran to their end, and none missed a limit of the specification or of an own row.
-PD comes from logic of the same supply in every run, and the mismatch seeds draw the
-thick-oxide mismatch models too.
+``make crossings-hv`` first ran on the tree of commit 4a70ee6, again on that of 05678fa
+after the drift trim and the weaker kick, and on that of 3c773ee with the output filter,
+all with the variant's four blocks of its own as schematics. The table gives the runs on
+the circuits and testbenches of commit 4218b2e, with all five blocks extracted (R30 of the
+datasheet). All 43 runs ran to their end, and none missed a limit of the specification or
+of an own row. PD comes from logic of the same supply in every run, and the mismatch seeds
+draw the thick-oxide mismatch models too.
 
 .. list-table::
    :header-rows: 1
@@ -120,47 +120,52 @@ thick-oxide mismatch models too.
      - 0 C
      - 3.63 V
      - wakeup, startup, supply_step, loop
-     - 9.19 uA, wake-up 0.75 us, peak 1.16; start-up 9.19 uA; supply steps 6.05 %, back in 0.29 us; phase margin 68.6 deg at 1.68 MHz
+     - 9.19 uA, wake-up 0.72 us, peak 1.23; start-up 9.19 uA; supply steps 6.95 %, back in 0.32 us; phase margin 66.3 deg at 1.72 MHz
    * - ss_hot
      - ss
      - best case
      - 85 C
      - 2.97 V
      - wakeup, startup, supply_step, loop
-     - 11.11 uA, wake-up 0.57 us, peak 1.21; start-up 11.11 uA; supply steps 4.90 %, back in 0.27 us; phase margin 73.8 deg at 1.30 MHz
+     - 11.11 uA, wake-up 0.62 us, peak 1.30; start-up 11.11 uA; supply steps 6.19 %, back in 0.31 us; phase margin 76.1 deg at 1.08 MHz
    * - ff_hot_low
      - ff
      - best case
      - 85 C
      - 2.97 V
      - wakeup, startup, supply_step
-     - 11.12 uA, wake-up 0.57 us, peak 1.20; start-up 11.12 uA; supply steps 5.19 %, back in 0.27 us
+     - 11.12 uA, wake-up 0.61 us, peak 1.28; start-up 11.12 uA; supply steps 6.09 %, back in 0.30 us
    * - load_08
      - tt
      - typical
      - 27 C
      - 3.3 V
      - wakeup, load diode 8/1 um (0.76 V at 10 uA)
-     - 10.07 uA, wake-up 0.64 us, peak 1.20
+     - 10.07 uA, wake-up 0.65 us, peak 1.28
    * - load_13
      - tt
      - typical
      - 27 C
      - 3.3 V
      - wakeup, load diode 1/2.4 um (1.29 V at 10 uA)
-     - 10.05 uA, wake-up 0.65 us, peak 1.17
+     - 10.05 uA, wake-up 0.66 us, peak 1.26
    * - ss_cold_mismatch
      - ss, mismatch models
      - worst case, mismatch models
      - 0 C
      - 2.97 V
      - wakeup, seeds 1 to 30
-     - every output of every seed 8.94 to 9.47 uA, wake-up 0.79 us and peak 1.16 at the most
+     - every output of every seed 8.78 to 9.43 uA, wake-up 0.83 us and peak 1.26 at the most
 
-Before the filter the wake-up at ff_cold took 0.76 us and peaked at 2.10, and the phase
-margin there was 59.7 deg at 1.63 MHz, 8.9 deg under today's. The supply steps at the crossings span the supply
-range, as at the locked corners, so they match the locked corners' steps with the MOS
-and passives crossed.
+Against the runs on the schematic blocks (the tree of commit 3c773ee), the wakes peak 0.07
+to 0.10 higher, as at the locked corners, and the supply steps move IOUT0 by about one
+point more. The phase margin at ff_cold fell from 68.6 to 66.3 deg, and the loop at ss_hot
+crosses at 1.08 MHz (1.30 MHz before), under the plan's 1.5 MHz, with 76.1 deg. Its wake
+there still takes 0.62 us. The mismatch seeds spread wider (8.78 to 9.43 uA against 8.94
+to 9.47 uA), because each drawn finger draws its own mismatch. Before the filter the
+wake-up at ff_cold took 0.76 us and peaked at 2.10. The supply steps at the crossings span
+the supply range, as at the locked corners, so they match the locked corners' steps with
+the MOS and passives crossed.
 
 A first pass of the same target, on the blocks before the fix in doc/failures.rst ("Block
 locked at 120 to 160 uA after a VDD ramp at 85 C"), found the startup testbench at
@@ -178,9 +183,11 @@ Rf spread
 The output filter's Rf is poly, whose sheet resistance spreads by about 10 % over the
 corners, on top of the corner's own shift. ``make rf-spread`` wakes both blocks at the three
 locked corners with every segment of Rf 15 % shorter and 15 % longer
-(``scripts/crossing.tcl -rf``), from the extractions of the 1.2 V block and the variant's
-schematic bank. The runs below come from the tree of commit 274145e (R24 of the
-datasheet). All twelve ran to their end.
+(``scripts/crossing.tcl -rf``), from the extractions of both blocks. The 1.2 V block's
+runs were made on the tree of commit 274145e (R24 of the datasheet), and a second pass on
+the circuits and testbenches of commit 4218b2e (R31) gave the same figures. The variant's
+runs below are R31's, with all five blocks extracted. All twelve of each pass ran to their
+end.
 
 .. list-table::
    :header-rows: 1
@@ -202,15 +209,16 @@ datasheet). All twelve ran to their end.
      - 0.42 us, peak 1.00
    * - skybiasgen_hv
      - 0.85
-     - 0.62 us, peak 1.28
-     - 0.73 us, peak 1.22
-     - 0.51 us, peak 1.40
+     - 0.63 us, peak 1.37
+     - 0.74 us, peak 1.31
+     - 0.54 us, peak 1.48
    * - skybiasgen_hv
      - 1.15
-     - 0.69 us, peak 1.11
-     - 0.85 us, peak 1.07
-     - 0.55 us, peak 1.22
+     - 0.69 us, peak 1.19
+     - 0.84 us, peak 1.14
+     - 0.56 us, peak 1.30
 
 Every wake stays inside the 1 us stretch and every peak under the 1.5 of wakeup_peak. A
-short Rf raises the variant's peak at ff_hot to 1.40, and a long one slows its wake at
-ss_cold to 0.85 us.
+short Rf raises the variant's peak at ff_hot to 1.48, 0.08 above its value on the
+schematic blocks (1.40), so the drawn variant keeps little margin there. A long Rf slows
+its wake at ss_cold to 0.84 us.

@@ -109,21 +109,8 @@ for net, y in track_y.items():
     drawing.label("Metal3", net, ring_left + 0.3, y)
 
 # Ring the row with well ties on VDD
-# The side strips stop 0.4 um short of the top and bottom strips, and Metal1 joins the corners.
 ring_width = 1.0
-across = ring_right + ring_width - ring_left
-along = ring_top - ring_bottom - 0.8
-strip_x = drawing.pcell("ntap1", w=f"{across:.2f}u", l=f"{ring_width}u")
-strip_y = drawing.pcell("ntap1", w=f"{ring_width}u", l=f"{along:.2f}u")
-drawing.place(strip_x, ring_left, ring_bottom - ring_width)
-drawing.place(strip_x, ring_left, ring_top)
-drawing.place(strip_y, ring_left, ring_bottom + 0.4)
-drawing.place(strip_y, ring_right, ring_bottom + 0.4)
-for x in (ring_left, ring_right):
-    box("Metal1", x + 0.08, ring_bottom - ring_width + 0.11, x + ring_width - 0.08,
-        ring_top + ring_width - 0.11)
-for y in (ring_bottom - ring_width, ring_top):
-    box("Metal1", ring_left + 0.11, y + 0.08, ring_right + ring_width - 0.11, y + ring_width - 0.08)
+drawing.tap_ring(ring_left, ring_right, ring_bottom, ring_top, ring_width)
 box("NWell", ring_left - 0.24, ring_bottom - ring_width - 0.24,
     ring_right + ring_width + 0.24, ring_top + ring_width + 0.24)
 drawing.label("Metal1", "VDD", ring_left + 0.5, ring_top + 0.5)

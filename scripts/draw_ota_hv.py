@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sbg_draw import Drawing, fail as drawing_fail, snap  # noqa: E402
+from sbg_draw import Drawing, fail as drawing_fail, read_devices, snap  # noqa: E402
 
 SCRIPT = "draw_ota_hv"
 gds_path = globals().get("out", "build/gds/sbg_ota_hv.gds")
@@ -134,21 +134,7 @@ port_channel = {"INP": "pair_low", "INN": "pair_low", "OUT": "load", "TAIL": "lo
 
 
 # Read the schematic's devices
-devices = {}
-try:
-    with open(schematic_path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or not fields[0].lower().startswith("x"):
-                continue
-            params = dict(re.findall(r"(\w+)=([\w.]+)", line))
-            nodes = [field for field in fields[1:] if "=" not in field]
-            devices[fields[0]] = {"model": nodes[-1], "nodes": nodes[:-1],
-                                  "w": float(params["w"].rstrip("u")),
-                                  "l": float(params["l"].rstrip("u")),
-                                  "ng": int(params.get("ng", "1"))}
-except (OSError, KeyError, ValueError) as error:
-    fail(f"cannot read {schematic_path}: {error}")
+devices = read_devices(SCRIPT, schematic_path)
 
 # Check the MOS fingers against the schematic
 drawn = {}

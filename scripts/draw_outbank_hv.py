@@ -208,20 +208,7 @@ for y0 in row_y:
 box("Metal2", gates_x - 0.25, gates_lane, gates_x + 0.25, gate_y[top] + 0.25)
 
 # Ring the rows with well ties on VDD
-# The side strips stop 0.4 um short of the top and bottom strips, and Metal1 joins the corners.
-across = ring_right + ring_width - ring_left
-along = ring_top - ring_bottom - 0.8
-strip_x = drawing.pcell("ntap1", w=f"{across:.2f}u", l=f"{ring_width}u")
-strip_y = drawing.pcell("ntap1", w=f"{ring_width}u", l=f"{along:.2f}u")
-drawing.place(strip_x, ring_left, ring_bottom - ring_width)
-drawing.place(strip_x, ring_left, ring_top)
-drawing.place(strip_y, ring_left, ring_bottom + 0.4)
-drawing.place(strip_y, ring_right, ring_bottom + 0.4)
-for x in (ring_left, ring_right):
-    box("Metal1", x + 0.08, ring_bottom - ring_width + 0.11, x + ring_width - 0.08,
-        ring_top + ring_width - 0.11)
-for y in (ring_bottom - ring_width, ring_top):
-    box("Metal1", ring_left + 0.11, y + 0.08, ring_right + ring_width - 0.11, y + ring_width - 0.08)
+drawing.tap_ring(ring_left, ring_right, ring_bottom, ring_top, ring_width)
 drawing.label("Metal1", "VDD", ring_left + 0.5, ring_top + 0.5)
 
 # Cover the ring with one NWell and the rows with one ThickGateOx box

@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sbg_draw import Drawing, fail as drawing_fail  # noqa: E402
+from sbg_draw import Drawing, fail as drawing_fail, order_channel, read_devices  # noqa: E402
 
 SCRIPT = "draw_startup"
 gds_path = globals().get("out", "build/gds/sbg_startup.gds")
@@ -111,20 +111,7 @@ def strap_end(row_name, k):
 
 
 # Read the schematic's devices
-devices = {}
-try:
-    with open(schematic_path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or not fields[0].lower().startswith("x"):
-                continue
-            params = dict(re.findall(r"(\w+)=([\w.]+)", line))
-            nodes = [field for field in fields[1:] if "=" not in field]
-            devices[fields[0]] = {"model": nodes[-1], "w": float(params["w"].rstrip("u")),
-                                  "l": float(params["l"].rstrip("u")),
-                                  "nodes": nodes[:-1]}
-except (OSError, KeyError) as error:
-    fail(f"cannot read {schematic_path}: {error}")
+devices = read_devices(SCRIPT, schematic_path)
 
 # Check the MOS fingers against the schematic
 drawn = {}
@@ -377,25 +364,7 @@ def order_tracks(channel, middle):
     for net, *_ in terminals[channel]:
         if net not in nets:
             nets.append(net)
-    below = {net: set() for net in nets}
-    for net_up, layer_up, x_up, y_up in terminals[channel]:
-        for net_down, layer_down, x_down, y_down in terminals[channel]:
-            if (layer_up == layer_down and net_up != net_down and y_up < middle < y_down
-                    and abs(x_up - x_down) < clearance[layer_up]):
-                below[net_down].add(net_up)
-    sides = {net: {y < middle for name, _, _, y in terminals[channel] if name == net}
-             for net in nets}
-    rank = {net: (0 if sides[net] == {True} else 2 if sides[net] == {False} else 1,
-                  nets.index(net)) for net in nets}
-    ordered = []
-    while below:
-        ready = [net for net, lower in below.items() if not lower - set(ordered)]
-        if not ready:
-            fail(f"the runs in the {channel} channel cross in a loop: {sorted(below)}")
-        pick = max(ready, key=lambda net: (-rank[net][0], -rank[net][1]))
-        ordered.append(pick)
-        del below[pick]
-    return ordered[::-1]
+    return order_channel(SCRIPT, channel, nets, terminals[channel], middle, clearance)
 
 
 tracks = {}

@@ -1,11 +1,10 @@
 # Draw the thick-oxide start-up cell
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sbg_draw import Drawing, fail as drawing_fail, snap  # noqa: E402
+from sbg_draw import Drawing, fail as drawing_fail, order_channel, read_devices, snap  # noqa: E402
 
 SCRIPT = "draw_startup_hv"
 gds_path = globals().get("out", "build/gds/sbg_startup_hv.gds")
@@ -70,29 +69,9 @@ replica_row = ([("xrrd1", 26.2)] + [("xrr%d" % n, 26.2) for n in range(1, 6)]
 kick_long = ["xrk%d" % n for n in range(9, 17)]
 kick_short = ["xrk%d" % n for n in range(8, 0, -1)]
 
-
 # Read the schematics' devices
-def read_devices(path):
-    devices = {}
-    try:
-        with open(path) as handle:
-            for line in handle:
-                fields = line.split()
-                if not fields or not fields[0].lower().startswith("x"):
-                    continue
-                params = dict(re.findall(r"(\w+)=([\w.]+)", line))
-                nodes = [field for field in fields[1:] if "=" not in field]
-                devices[fields[0]] = {"model": nodes[-1], "nodes": nodes[:-1],
-                                      "w": float(params["w"].rstrip("u")),
-                                      "l": float(params["l"].rstrip("u")),
-                                      "ng": int(params.get("ng", "1"))}
-    except (OSError, KeyError, ValueError) as error:
-        fail(f"cannot read {path}: {error}")
-    return devices
-
-
-devices = read_devices(schematic_path)
-mirror = read_devices(mirror_path)
+devices = read_devices(SCRIPT, schematic_path)
+mirror = read_devices(SCRIPT, mirror_path)
 if "xma" not in mirror:
     fail(f"{mirror_path} has no xma")
 ma_finger = mirror["xma"]["w"] / mirror["xma"]["ng"]
@@ -651,25 +630,7 @@ def order_tracks(channel):
         if net not in nets:
             nets.append(net)
     nets += [net for net in shared if net not in nets]
-    below = {net: set() for net in nets}
-    for net_up, layer_up, x_up, y_up in terminals[channel]:
-        for net_down, layer_down, x_down, y_down in terminals[channel]:
-            if (layer_up == layer_down and net_up != net_down and y_up < middle < y_down
-                    and abs(x_up - x_down) < clearance[layer_up]):
-                below[net_down].add(net_up)
-    sides = {net: {y < middle for name, _, _, y in terminals[channel] if name == net}
-             for net in nets}
-    rank = {net: (0 if sides[net] == {True} else 2 if sides[net] == {False} else 1,
-                  nets.index(net)) for net in nets}
-    ordered = []
-    while below:
-        ready = [net for net, lower in below.items() if not lower - set(ordered)]
-        if not ready:
-            fail(f"the drops in the {channel} channel cross in a loop: {sorted(below)}")
-        pick = max(ready, key=lambda net: (-rank[net][0], -rank[net][1]))
-        ordered.append(pick)
-        del below[pick]
-    return ordered[::-1]
+    return order_channel(SCRIPT, channel, nets, terminals[channel], middle, clearance)
 
 
 # Cross the rows with a Metal4 column for each net of both channels

@@ -1,6 +1,7 @@
 # Shared drawing helpers
 
 import os
+import re
 import sys
 
 import pya
@@ -21,6 +22,52 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 def fail(script, message):
     print(f"{script}: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def read_devices(script, path):
+    """The devices of a SPICE file by instance name: model, nodes, w and l in um, fingers."""
+    devices = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if not fields or not fields[0].lower().startswith("x"):
+                    continue
+                params = dict(re.findall(r"(\w+)=([\w.]+)", line))
+                nodes = [field for field in fields[1:] if "=" not in field]
+                devices[fields[0]] = {"model": nodes[-1], "nodes": nodes[:-1],
+                                      "w": float(params["w"].rstrip("u")),
+                                      "l": float(params["l"].rstrip("u")),
+                                      "ng": int(params.get("ng", "1"))}
+    except (OSError, KeyError, ValueError) as error:
+        fail(script, f"cannot read {path}: {error}")
+    return devices
+
+
+def order_channel(script, channel, nets, terminals, middle, clearance):
+    """Order a channel's nets for its tracks from the top down.
+
+    terminals lists (net, layer, x, y) of the drops into the channel. A drop from below
+    must end under any drop from above at the same x on the same layer, so those nets
+    come first, and nets that only the lower row reaches go to the bottom."""
+    below = {net: set() for net in nets}
+    for net_up, layer_up, x_up, y_up in terminals:
+        for net_down, layer_down, x_down, y_down in terminals:
+            if (layer_up == layer_down and net_up != net_down and y_up < middle < y_down
+                    and abs(x_up - x_down) < clearance[layer_up]):
+                below[net_down].add(net_up)
+    sides = {net: {y < middle for name, _, _, y in terminals if name == net} for net in nets}
+    rank = {net: (0 if sides[net] == {True} else 2 if sides[net] == {False} else 1,
+                  nets.index(net)) for net in nets}
+    ordered = []
+    while below:
+        ready = [net for net, lower in below.items() if not lower - set(ordered)]
+        if not ready:
+            fail(script, f"the drops in the {channel} channel cross in a loop: {sorted(below)}")
+        pick = max(ready, key=lambda net: (-rank[net][0], -rank[net][1]))
+        ordered.append(pick)
+        del below[pick]
+    return ordered[::-1]
 
 
 def snap(value):
@@ -79,6 +126,25 @@ class Drawing:
         self.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
         self.box("Metal1", xc - 0.2, yc - 0.4 + sign * 0.1, xc + 0.2, yc + 0.4 + sign * 0.1)
         return xc, yc
+
+    def tap_ring(self, left, right, bottom, top, width=1.0):
+        """A ring of ntap1 strips whose left and right strips start at left and right and
+        whose bottom and top strips end at bottom and start at top.
+
+        The side strips stop 0.4 um short of the top and bottom strips, and Metal1 joins
+        the corners."""
+        across = right + width - left
+        along = top - bottom - 0.8
+        strip_x = self.pcell("ntap1", w=f"{across:.2f}u", l=f"{width}u")
+        strip_y = self.pcell("ntap1", w=f"{width}u", l=f"{along:.2f}u")
+        self.place(strip_x, left, bottom - width)
+        self.place(strip_x, left, top)
+        self.place(strip_y, left, bottom + 0.4)
+        self.place(strip_y, right, bottom + 0.4)
+        for x in (left, right):
+            self.box("Metal1", x + 0.08, bottom - width + 0.11, x + width - 0.08, top + width - 0.11)
+        for y in (bottom - width, top):
+            self.box("Metal1", left + 0.11, y + 0.08, right + width - 0.11, y + width - 0.08)
 
     def label(self, metal, text, x, y):
         """A port label on a metal's text layer, in the top cell."""

@@ -106,7 +106,7 @@ accuracy, drift and mismatch alone.
 
 ## Layout
 
-Every block of both blocks is drawn by a short KLayout script with the kit's PCells
+Every leaf of both blocks is drawn by a short KLayout script with the kit's PCells
 (`make gds` runs them all into build/gds/). The variant's mirror comes from the 1.2 V
 block's script with a table of its own; its OTA, start-up cell and output bank have
 scripts of their own.
@@ -243,9 +243,9 @@ loads). The start-up cell's testbench holds VG at a unit's rest through 1 mS cla
 The schematic column is `signoff sim signoff/sbg_blocks_hv.toml BENCH --schematic` at each
 corner on the drawn blocks' schematics (dummies in, loads out), except the mirror's, which
 was run before its dummies went in, with its 5 fF estimate on TAIL. The OTA's wiring costs
-3 to 3.3 deg, mostly the 40 fF that each of d1 and d2 carries across the pair's quad and
-the mirror row. The start-up cell's release is 20 ns slower, mostly through the 16.7 fF on
-sense. The planted fault mirror_hv_row_off_centroid types the mirror's row as two runs of
+2.9 to 3.3 deg, mostly the 40 fF that each of d1 and d2 carries across the pair's quad and
+the mirror row. The start-up cell's release is 19 to 22 ns slower, mostly through the 16.7 fF
+on sense. The planted fault mirror_hv_row_off_centroid types the mirror's row as two runs of
 A A A A B B B B C C, and the script's own check stops it before a GDS is written.
 
 ## Results
@@ -386,7 +386,7 @@ the same circuits and testbenches. That difference was not looked into.
 | supply_step_excursion | 5.42, 5.67 and 5.19 % to 6.50, 7.01 and 6.09 % | the drawn wiring on VG and in the bank; not separated |
 | supply_step_recovery | +0.028, +0.026 and +0.034 us | as supply_step_excursion |
 | mismatch | 0.0147 to 0.0145 | each finger now draws its own mismatch, and the fixed seeds draw other values |
-| phase_margin | +0.6, -2.1 and -1.5 deg | the OTA's drawn wiring, which costs 3 to 3.3 deg in its own testbench; not separated further |
+| phase_margin | +0.6, -2.1 and -1.5 deg | the OTA's drawn wiring, which costs 2.9 to 3.3 deg in its own testbench; not separated further |
 | pd_current | 9.4 to 7.3 nA | not looked into |
 | active_current | under 0.01 uA | follows the branch current |
 | release_low, release_high | +0.1 to +0.2 points where both runs read the release | not separated; the release testbench now looks for the release only on VG's ramp, because in the first run on the extractions the kick gate dipped at the start of a transient and release_high read 739.6 % at tt (doc/failures.rst) |
@@ -423,9 +423,9 @@ configuration in signoff/, print signoff/pending and a summary line for each ste
 On this machine it takes about 17 minutes. `make gds` draws every block into build/gds/,
 `make figures` renders each to doc/sbg_NAME.png, and `make extract` writes the extracted
 netlists to build/extracted/. `make crossings` and `make crossings-hv` extract the drawn
-blocks and repeat the recorded crossing runs of each block on them, in about 15 and 20
-minutes, and `make rf-spread` wakes both blocks at the three corners with the output
-filter's Rf 15 % short and long. `make plots` draws the datasheet's curves of both blocks into doc/plots from the
+blocks and repeat the recorded crossing runs of each block on them, six at once
+(`CROSS_JOBS=6`; the variant's 43 took 10 minutes here), and `make rf-spread` wakes both
+blocks at the three corners with the output filter's Rf 15 % short and long. `make plots` draws the datasheet's curves of both blocks into doc/plots from the
 last `signoff run` of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml, and installs
 gnuplot where it is missing.
 

@@ -288,70 +288,74 @@ by two thick-oxide inverters on the same supply through 1 kOhm and 20 fF.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.19 | 10.07 | 11.11 | uA | E, R21 |
-| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | E, R21, R23 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.5 | % | E, R21, R23 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.0 | | % | E, R21 |
-| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.94 | | 9.47 | uA | E, R23 |
-| Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | E, R23 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.115 | 0.159 | 0.211 | % | E, R21 |
-| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0066 | 0.0066 | 0.0106 | % | E, R21 |
-| Excursion of IOUT0 through supply steps over 2.97 to 3.63 V, 100 ns edges | corners and crossings | 4.90 | 5.42 | 6.05 | % | E, R21, R23 |
-| Supply step to IOUT0 back within 1 % | corners and crossings | 0.27 | 0.28 | 0.30 | us | E, R21, R23 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.52 | 0.64 | 0.77 | us | E, R21 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.57 | | 0.82 | us | E, R21, R23 |
-| Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.51 | | 0.85 | us | E, R24 |
-| Peak output current during a wake | corners | 10.5 | 12.0 | 14.6 | uA | E, R21 |
-| Peak output current over its final value | corners | 1.14 | 1.19 | 1.31 | | E, R21 |
-| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.13 | | 1.21 | | E, R23 |
-| Peak output current over its final value | corners with Rf 15 % short and 15 % long | 1.07 | | 1.40 | | E, R24 |
-| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | E, R21 |
-| Phase margin of the core loop | corners | 70.5 | 70.5 | 72.5 | deg | E, R21 |
-| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 68.6 | | 73.8 | deg | E, R23 |
-| Loop unity-gain frequency | corners and the two crossings | 1.30 | 1.58 | 1.68 | MHz | E, R21, R23 |
-| Supply current less the four outputs | corners | 39.1 | 42.8 | 47.3 | uA | E, R21 |
-| Power-down supply current | ff_hot | | | 9.4 | nA | E, R21 |
-| Output current noise density, IOUT0 | 1 kHz, corners | 11.5 | 12.2 | 13.3 | pA/rtHz | E, R26 |
-| Output current noise density, IOUT0 | 100 kHz, corners | 4.14 | 4.46 | 4.98 | pA/rtHz | E, R26 |
-| Output current noise density, IOUT0 | 1 MHz, corners | 3.57 | 3.90 | 4.32 | pA/rtHz | E, R26 |
-| Output current noise density, IOUT0 | 10 MHz, corners | 1.29 | 1.37 | 1.47 | pA/rtHz | E, R26 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 55.9 | | 83.8 | % | E, R21 |
+| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | X, R28 |
+| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | X, R28, R30 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | X, R28, R30 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.3 | | % | X, R28 |
+| Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.78 | | 9.43 | uA | X, R30 |
+| Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | X, R30 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.117 | 0.156 | 0.207 | % | X, R28 |
+| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0084 | 0.0089 | 0.0109 | % | X, R28 |
+| Excursion of IOUT0 through supply steps over 2.97 to 3.63 V, 100 ns edges | corners and crossings | 6.09 | 6.50 | 7.01 | % | X, R28, R30 |
+| Supply step to IOUT0 back within 1 % | corners and crossings | 0.30 | 0.31 | 0.33 | us | X, R28, R30 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.55 | 0.65 | 0.78 | us | X, R28 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.61 | | 0.83 | us | X, R28, R30 |
+| Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.54 | | 0.84 | us | X, R31 |
+| Peak output current during a wake | corners | 11.2 | 12.9 | 15.5 | uA | X, R28 |
+| Peak output current over its final value | corners | 1.22 | 1.28 | 1.39 | | X, R28 |
+| Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.20 | | 1.30 | | X, R30 |
+| Peak output current over its final value | corners with Rf 15 % short and 15 % long | 1.14 | | 1.48 | | X, R31 |
+| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | X, R28 |
+| Phase margin of the core loop | corners | 68.5 | 71.2 | 71.2 | deg | X, R28 |
+| Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 66.3 | | 76.1 | deg | X, R30 |
+| Loop unity-gain frequency | corners and the two crossings | 1.08 | 1.41 | 1.72 | MHz | X, R28, R30 |
+| Supply current less the four outputs | corners | 39.1 | 42.8 | 47.3 | uA | X, R28 |
+| Power-down supply current | ff_hot | | | 7.3 | nA | X, R28 |
+| Output current noise density, IOUT0 | 1 kHz, corners | 11.4 | 12.7 | 13.3 | pA/rtHz | X, R32 |
+| Output current noise density, IOUT0 | 100 kHz, corners | 4.09 | 4.65 | 4.97 | pA/rtHz | X, R32 |
+| Output current noise density, IOUT0 | 1 MHz, corners | 3.58 | 4.04 | 4.37 | pA/rtHz | X, R32 |
+| Output current noise density, IOUT0 | 10 MHz, corners | 1.28 | 1.36 | 1.46 | pA/rtHz | X, R32 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.0 | | 84.0 | % | X, R28 |
 
-The power-down current at tt and ss_cold is 1.2 nA and 0.2 nA, and the supply current at
-ss_cold and ff_hot 39.1 and 47.3 uA, from the wake runs of the model testbench in R21.
+The power-down current at tt and ss_cold is 3.9 nA and 2.4 nA, and the supply current at
+ss_cold and ff_hot 39.1 and 47.3 uA, from the wake runs of the model testbench in R28.
 The OTA's output branches carry twice the current they had before the output filter, which
-adds 4 uA to the active current. The wake overshoots to 1.14 to 1.31 times the final
+adds 4 uA to the active current. The wake overshoots to 1.22 to 1.39 times the final
 current, as the curve below shows, under the 1.5 of the wakeup_peak row and above the 1.2
-of its stretch at ff_hot. Without the filter the wake peaked at 1.82 to 1.88.
+of its stretch at tt and ff_hot. On the schematic blocks (R29) it peaked at 1.14 to 1.31,
+and without the filter at 1.82 to 1.88. With Rf 15 % short the peak at ff_hot reaches
+1.48 (R31).
 
-The output noise against the blocks before the filter (R25) is lower or within 4.0 % at
-every point of the analysis from 1 kHz to 10 MHz at every corner, compared point by point
-at 10 points a decade. The largest rise is 4.0 % at 100 kHz at tt, where Rf's thermal
-noise adds to VG's, and near the filter's pole (about 3 MHz) the noise falls by up to
-22 %.
+The output noise on the drawn blocks (R32) rises against the schematic blocks with the
+filter by 4.5 % at most, at 100 kHz at tt, and by 1.9 % at most at ss_cold and ff_hot,
+compared point by point at 10 points a decade from 1 kHz to 10 MHz with a rerun of R26's
+variant runs on the tree of commit 1bc898d, which gave R26's figures again. Against the
+blocks before the filter (R25) the noise at 100 kHz at tt is 8.7 % higher, above the 5 %
+that the filter's plan allowed, which signoff/pending lists. At ss_cold and ff_hot the
+noise at the four frequencies below is lower than before the filter.
 
-| Frequency | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+| Frequency | tt before | tt drawn | ss_cold before | ss_cold drawn | ff_hot before | ff_hot drawn |
 |---|---|---|---|---|---|---|
-| 1 kHz | 12.36 | 12.21 | 12.15 | 11.48 | 13.80 | 13.27 |
-| 100 kHz | 4.283 | 4.455 | 4.283 | 4.144 | 4.989 | 4.979 |
-| 1 MHz | 4.146 | 3.899 | 4.051 | 3.567 | 4.607 | 4.324 |
-| 10 MHz | 1.378 | 1.372 | 1.296 | 1.290 | 1.466 | 1.473 |
+| 1 kHz | 12.36 | 12.66 | 12.15 | 11.37 | 13.80 | 13.27 |
+| 100 kHz | 4.283 | 4.655 | 4.283 | 4.089 | 4.989 | 4.972 |
+| 1 MHz | 4.146 | 4.042 | 4.051 | 3.582 | 4.607 | 4.373 |
+| 10 MHz | 1.378 | 1.359 | 1.296 | 1.278 | 1.466 | 1.461 |
 
 ### Curves
 
-Output current against temperature at each corner (R21, the drift testbench, IOUT0):
+Output current against temperature at each corner (R28, the drift testbench, IOUT0):
 
 ![Iout against temperature, 3.3 V variant](plots/hv_iout_temperature.png)
 
-The first wake at each corner (R21, the wakeup testbench, IOUT0):
+The first wake at each corner (R28, the wakeup testbench, IOUT0):
 
 ![Wake-up, 3.3 V variant](plots/hv_wakeup.png)
 
-Output current against VDD at each corner (R21, the line testbench, IOUT0):
+Output current against VDD at each corner (R28, the line testbench, IOUT0):
 
 ![Iout against VDD, 3.3 V variant](plots/hv_iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R21, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R28, the mismatch testbench):
 
 ![Mismatch spread, 3.3 V variant](plots/hv_mismatch.png)
 
@@ -400,25 +404,23 @@ The variant's blocks, rendered from their GDS by scripts/render_block.py:
 
 The same module, skybiasgen_va, serves the variant. The model testbench fits it at the
 variant's corners, at the same temperatures as for the 1.2 V block. These figures come
-from R21:
+from R28:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.065 | 4.440e-06 | -5.634e-07 | 2.872e-10 | 139.7 | 42.8 | 1.2 | 0.0001 % | 0.159 % |
-| ss_cold | 9.2023 | 2.028e-05 | -5.643e-07 | 2.479e-10 | 167.4 | 39.1 | 0.2 | 0.0001 % | 0.115 % |
-| ff_hot | 11.138 | -5.523e-06 | -5.606e-07 | 5.514e-10 | 113.7 | 47.3 | 9.5 | 0.0004 % | 0.211 % |
+| tt | 10.065 | 4.997e-06 | -5.634e-07 | 2.873e-10 | 142.0 | 42.8 | 3.9 | 0.0001 % | 0.156 % |
+| ss_cold | 9.2023 | 2.082e-05 | -5.643e-07 | 2.479e-10 | 169.0 | 39.1 | 2.4 | 0.0001 % | 0.117 % |
+| ff_hot | 11.138 | -4.924e-06 | -5.603e-07 | 5.541e-10 | 118.8 | 47.3 | 7.8 | 0.0004 % | 0.207 % |
 
-The model's drift lies within 0.0005 points of the transistors' drift over the same
+The model's drift lies within 0.0006 points of the transistors' drift over the same
 eleven temperatures at every corner. Its temperature law is nearly a parabola here,
 because the linear term is small.
 
 ## Sources
 
 Every figure above names its source and run. X is all five blocks extracted, with
-estimated wire loads between them. E is the extracted core with the other four blocks
-of its block as schematics (transistors with estimated wire loads between and inside
-them), the variant's source. L is a drawn block's extraction alone, and no figure comes
-from the model except in the model's own table.
+estimated wire loads between them, and L is a drawn block's extraction alone. No figure
+comes from the model except in the model's own table.
 
 | Run | What was run |
 |---|---|
@@ -441,3 +443,9 @@ from the model except in the model's own table.
 | R24 | `make rf-spread` on the tree of commit 274145e, recorded in doc/crossings.rst |
 | R25 | `signoff sim signoff/NAME.toml noise` and `supply_step` at each corner, for both blocks, on the circuits of commit d1c5df6 (before the output filter) with the testbenches of c97cea1 |
 | R26 | `signoff sim signoff/NAME.toml noise` at each corner, for both blocks, on commit c97cea1 (the variant's on 3c773ee, whose variant circuits are the same) |
+| R27 | `signoff run signoff/sbg_blocks_hv.toml` in a clean clone of commit 4218b2e, SIGNOFF PASS |
+| R28 | `signoff run signoff/skybiasgen_hv.toml` in the same clone, on all five extractions |
+| R29 | `signoff run signoff/skybiasgen_hv.toml` in a work tree of commit 1bc898d, the variant's four blocks as schematics, SIGNOFF PASS |
+| R30 | `make crossings-hv` on the circuits and testbenches of commit 4218b2e, all five blocks extracted, recorded in doc/crossings.rst |
+| R31 | `make rf-spread` on the same circuits and testbenches, recorded in doc/crossings.rst |
+| R32 | `signoff sim signoff/skybiasgen_hv.toml noise` at each corner on the circuits and testbenches of commit 4218b2e |
