@@ -420,7 +420,7 @@ configuration in signoff/, print signoff/pending and a summary line for each ste
 
     .ci/run
 
-On this machine it takes about 17 minutes. `make gds` draws every block into build/gds/,
+On this machine it takes about 25 minutes (1520 s for commit cf40edd). `make gds` draws every block into build/gds/,
 `make figures` renders each to doc/sbg_NAME.png, and `make extract` writes the extracted
 netlists to build/extracted/. `make crossings` and `make crossings-hv` extract the drawn
 blocks and repeat the recorded crossing runs of each block on them, six at once

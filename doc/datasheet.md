@@ -444,7 +444,7 @@ comes from the model except in the model's own table.
 | R25 | `signoff sim signoff/NAME.toml noise` and `supply_step` at each corner, for both blocks, on the circuits of commit d1c5df6 (before the output filter) with the testbenches of c97cea1 |
 | R26 | `signoff sim signoff/NAME.toml noise` at each corner, for both blocks, on commit c97cea1 (the variant's on 3c773ee, whose variant circuits are the same) |
 | R27 | `signoff run signoff/sbg_blocks_hv.toml` in a clean clone of commit 4218b2e, SIGNOFF PASS |
-| R28 | `signoff run signoff/skybiasgen_hv.toml` in the same clone, on all five extractions |
+| R28 | `signoff run signoff/skybiasgen_hv.toml` in the same clone, on all five extractions, SIGNOFF PASS; `.ci/run` on a clean clone of commit cf40edd gave the same values.csv for R27, R28 and the 1.2 V block's configuration |
 | R29 | `signoff run signoff/skybiasgen_hv.toml` in a work tree of commit 1bc898d, the variant's four blocks as schematics, SIGNOFF PASS |
 | R30 | `make crossings-hv` on the circuits and testbenches of commit 4218b2e, all five blocks extracted, recorded in doc/crossings.rst |
 | R31 | `make rf-spread` on the same circuits and testbenches, recorded in doc/crossings.rst |
