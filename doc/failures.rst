@@ -483,8 +483,8 @@ OTA drains side by side
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The first drawn OTA read 58.4 deg in block_ota_hv at ss_cold, against 65.3 deg on its
-schematic. d1 and d2 ran on neighbouring Metal3 tracks, 16 fF apart, which counts twice
-for the differential signal and cost 3.6 deg. Their taps now join the middle of the rows,
+schematic. d1 and d2 ran on neighbouring Metal3 tracks with 16 fF between them, which counts
+twice for the differential signal and cost 3.6 deg. Their taps now join the middle of the rows,
 and the channel's track table keeps the two nets off neighbouring levels, so the margin is
 62.0 deg. Each still carries about 40 fF, because it spans the pair's quad and the
 60 um mirror row. Covered by the ota_phase_margin row.
