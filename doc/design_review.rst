@@ -498,6 +498,8 @@ and the kit's models, without the start-up cells, and reported two faults.
        block in 1.04 us at ff_hot on the schematic bank, which then also carried 1.0 pF on
        VG. The noise testbench writes the whole spectrum, and on the extractions the worst
        change from 1 kHz to 10 MHz at the corners is +4.8 %, near 250 kHz at ss_cold.
+       The drawn variant (R32) is 8.7 % above its noise before the filter at 100 kHz at
+       tt, which signoff/pending lists.
      - the noise testbench at every corner, before and after, in doc/datasheet.md
    * - 31
      - Loop bandwidth under the budget. The filter adds about 1.7 pF to VG below 6 MHz,
@@ -509,6 +511,10 @@ and the kit's models, without the start-up cells, and reported two faults.
        (0.47 to 0.71 us and 0.52 to 0.77 us) and the crossings and the Rf spread hold
        under 0.85 us. The 1.2 V loop crosses at 1.35 to 1.61 MHz at the corners and 1.13 to
        1.90 MHz at the crossings, with 73 deg or more, and the 1.2 V OTA is unchanged.
+       With the variant's blocks drawn (R28, R30 and R31 of the datasheet) its loop
+       crosses at 1.39 to 1.58 MHz at the corners and 1.08 MHz at ss_hot, and the wake
+       takes 0.55 to 0.78 us at the corners and 0.84 us at the most at the crossings and
+       with the Rf spread. signoff/pending lists the bandwidth under the budget.
      - wakeup, wakeup_imbalance and phase_margin rows; the crossings and ``make
        rf-spread``
 

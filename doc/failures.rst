@@ -482,7 +482,7 @@ signoff/sbg_blocks_hv.toml` of each block's own testbench on its extraction.
 OTA drains side by side
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The first drawn OTA read 58.4 deg in block_ota_hv at ss_cold, against 65.3 deg on its
+The first drawn OTA read 58.4 deg in the block_ota testbench at ss_cold, against 65.3 deg on its
 schematic. d1 and d2 ran on neighbouring Metal3 tracks with 16 fF between them, which counts
 twice for the differential signal and cost 3.6 deg. Their taps now join the middle of the rows,
 and the channel's track table keeps the two nets off neighbouring levels, so the margin is
@@ -492,12 +492,28 @@ and the channel's track table keeps the two nets off neighbouring levels, so the
 Start-up testbench from zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An earlier drawing of the variant's start-up cell stopped block_startup_hv at ff_hot on a
+An earlier drawing of the variant's start-up cell stopped the block_startup testbench at ff_hot on a
 time step of 0.6 ps. The testbench started its transient from zero (uic), where the
 pre-pull's latch of det and pre_g is undefined, and the run converged or not with a few fF
 on those two nets. The testbench now starts from the operating point with PD high, which
 resets the latch, and gives the same figures on the final drawing. Covered by the
 startup_kick_release and startup_pd_release rows.
+
+First forms of the variant's block testbenches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA testbench first gave no phase margin: the operating point put OUT at VDD with a
+gain of -125 dB. Its DC feedback was a B source written as v(outdc) - {vdd - 0.8 - 0.64},
+and ngspice put the brace expression in without its parentheses, so INN sat at -1.44 V
+in place of 1.44 V (the run's deck, read by hand). The shift is now a parameter. The
+start-up testbench first held VG through 160 kOhm to a fixed level, as the 1.2 V
+testbench does. The pre-pull and the kick took VG to 1.58 V at tt, the copy lifted the
+tap to 2.71 V, where the comparator's PMOS pair has no headroom, and kick_g never fell at
+tt and ss_cold. Through 10 kOhm the tap still sat at 1.7 V (tt) and 2.9 V (ff_hot), far
+from VA's level at a real release. VG is now held at a unit's rest by 1 mS clamped at
+20 uA.
+Both were met on the schematics, before any block was drawn. Covered by the
+ota_phase_margin and startup_kick_release rows of signoff/sbg_blocks_hv.toml.
 
 Release read at the start of the ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -227,10 +227,11 @@ comparator's xci2 two, the counts that benches/shifted.tcl expects.
 
 signoff/sbg_blocks_hv.toml signs off the four blocks with one row each on its own
 extraction (two for the start-up cell), and each limit is that block's share of the
-variant's wake-up or loop budget. The testbenches are those of the 1.2 V blocks with the
-variant's levels (VG about 0.8 V below VDD, an OTA load of 4.6 pF, thick-oxide next-stage
-loads). The start-up cell's testbench holds VG at a unit's rest through 1 mS clamped at
-20 uA, which stands in for the OTA.
+variant's wake-up or loop budget. The four block testbenches serve both blocks: each
+block configuration includes its benches/select_NAME.spice, and the testbench takes the
+block's cell and levels from it (VG about 0.8 V below VDD, an OTA load of 4.6 pF and
+thick-oxide next-stage loads in the variant). The variant's start-up testbench holds VG at
+a unit's rest through 1 mS clamped at 20 uA, which stands in for the OTA.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Schematic, tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
@@ -241,8 +242,9 @@ loads). The start-up cell's testbench holds VG at a unit's rest through 1 mS cla
 | outbank_settle | worst output to 1 % after a 20 mV step of VG, through the filter | 600 ns (loop settling) | 158.1 ns | 202.7 ns | 118.2 ns | 160.2 / 204.7 / 120.1 ns |
 
 The schematic column is `signoff sim signoff/sbg_blocks_hv.toml BENCH --schematic` at each
-corner on the drawn blocks' schematics (dummies in, loads out), except the mirror's, which
-was run before its dummies went in, with its 5 fF estimate on TAIL. The OTA's wiring costs
+corner on the drawn blocks' schematics of commit 4218b2e (dummies in, loads out), except
+the mirror's, which was run on the work tree before that commit, before its dummies went
+in and with its 5 fF estimate on TAIL. The OTA's wiring costs
 2.9 to 3.3 deg, mostly the 40 fF that each of d1 and d2 carries across the pair's quad and
 the mirror row. The start-up cell's release is 19 to 22 ns slower, mostly through the 16.7 fF
 on sense. The planted fault mirror_hv_row_off_centroid types the mirror's row as two runs of
@@ -472,7 +474,7 @@ fail `make test`.
 | benches/measure.tcl, benches/post.tcl | the project's measurements, and the post script of the transient testbenches |
 | benches/model.tcl | the model testbench |
 | benches/shifted.tcl | the release and imbalanced-wake testbenches, which find every finger of each shifted device by its nets |
-| benches/block_*.sp | the testbenches of the drawn blocks' own rows, four for each block |
+| benches/block_*.sp | the testbenches of the drawn blocks' own rows, each serving both blocks |
 | models/skybiasgen.va | the Verilog-A model |
 | scripts/plot_datasheet.tcl | draws doc/plots from the last sign-off run of either block (gnuplot) |
 | tests/measure_test.tcl, tests/cases/ | tests of the measurements and their inputs (some written by tests/cases/generate.tcl) |
