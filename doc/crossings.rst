@@ -2,9 +2,9 @@ Crossing runs
 =============
 
 The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and
-high supply. The runs below take the other pairings that the specification's ranges
-allow, outside CI. Every block that has a layout key in the block's configuration runs
-from its extraction, so both blocks run on all five of their extractions. ``make
+high supply. The runs below take some of the other pairings that the specification's
+ranges allow, outside CI. Every block that has a layout key in the block's configuration
+runs from its extraction, so both blocks run on all five of their extractions. ``make
 crossings`` and ``make crossings-hv`` first write ``build/extracted/`` with ``signoff
 extract``, and ``scripts/crossing.tcl`` writes each deck from the shared testbench, the
 block's include and the kit's corner sections. It stops if a drawn block's extraction is
@@ -21,7 +21,9 @@ circuits of c064a42 with all five extracted. The table gives the runs on the tre
 commit 274145e (the circuits and testbenches of c97cea1, with the output filter), with all
 five blocks extracted. All 44 ran to their end, and no figure is outside a limit of the
 specification or of an own row. The wake-up stays inside the 1 us stretch at every
-crossing.
+crossing in the table. At slow MOS with worst-case passives, 85 C and 1.08 V, which the
+table does not hold, it misses the 1 us stretch and stays inside the specification's
+2 us.
 
 .. list-table::
    :header-rows: 1

@@ -11,9 +11,11 @@ NMOS-input OTA forces the branch nodes VA and VB equal through a PMOS mirror, so
 branch carries dVBE/Ra plus VBE/Rb. Zero current is a second stable state, so a start-up
 cell kicks VG down at every wake and on a VDD ramp, senses when the npn conduct, and
 then lets go. Each block's OTA pair is a little unequal on purpose, which trims the
-outputs' drift to 0.16 % at most in the 1.2 V block and 0.21 % in the variant. The
-output units' gates sit behind a short RC filter from VG, so the outputs do not follow
-VG's overshoot in a wake.
+outputs' drift over 0 to 85 C, at the three sign-off corners, to at most 0.21 % in the
+variant and, with the 2/1 um load, to at most 0.16 % in the 1.2 V block; there the drift
+is larger at low supply and with a next-stage input near 0.75 V. The output units'
+gates sit behind a short RC filter from VG, so the outputs do not follow VG's overshoot
+in a wake.
 
 ```
   PD ──► sbg_startup ──────────────┐ VG (kick, power-down pull-up)
@@ -95,14 +97,15 @@ kick at zero current with PD low, so the block also starts on a VDD ramp.
 VG overshoots its rest after the kick lets go, because VA and the replica's tap lag the
 branch current by 40 to 50 ns. The output units follow VG only through their gate
 filter (27 ns in the 1.2 V block, 54 ns in the variant), so the outputs peak at 1.09
-times their final current at most in the 1.2 V block and 1.31 in the variant, against
-1.36 and 1.88 without it. Below the filter's pole its capacitance hangs on VG and slows
-the loop, so the variant's OTA drives its output with twice the current it had, to keep
-the loop near 1.5 MHz. The variant's bank also carries 1.7 pF on VG in place of the gates
-that it moved, which damps the ring after its stronger kick. The 1.2 V bank carries none,
-because the mirror's 1 pF and the filter damp its weaker kick, and 1 pF more slowed its
-wake past 1 us at the crossings. No DC current flows in Rf, so the filter leaves
-accuracy, drift and mismatch alone.
+times their final current at the corners and 1.18 at the crossings in the 1.2 V block
+(R19 and R22 of the datasheet) and 1.39 at the variant's corners (R28), against 1.36 and
+1.88 at the corners without it. Below the filter's pole its capacitance hangs on VG and
+slows the loop, so the variant's OTA drives its output with twice the current it had, to
+keep the loop near 1.5 MHz. The variant's bank also carries 1.7 pF on VG in place of
+the gates that it moved, which damps the ring after its stronger kick. The 1.2 V bank
+carries none, because the mirror's 1 pF and the filter damp its weaker kick, and 1 pF
+more slowed its wake past 1 us at the crossings. No DC current flows in Rf, so the
+filter leaves accuracy, drift and mismatch alone.
 
 ## Layout
 

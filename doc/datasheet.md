@@ -1,10 +1,10 @@
 # skybiasgen datasheet
 
 skybiasgen is a 10 uA temperature-stable bias current reference in IHP SG13G2 for a
-radio SoC. It wakes from power-down to within 1 % of its final current in 0.47 to 0.71 us,
-so the PLL and VCO that it biases can be duty-cycled with it. Four PMOS outputs each
-source 10 uA into the diode-connected NMOS input of a next stage. A 3.3 V variant,
-skybiasgen_hv, serves an I/O domain and has its own section below.
+radio SoC. It wakes from power-down to within 1 % of its final current in 0.47 to 0.71 us
+at the three sign-off corners, so the PLL and VCO that it biases can be duty-cycled with
+it. Four PMOS outputs each source 10 uA into the diode-connected NMOS input of a next
+stage. A 3.3 V variant, skybiasgen_hv, serves an I/O domain and has its own section below.
 
 ## Design
 
@@ -19,7 +19,8 @@ The output units lose current against the mirror's MA as VA falls with temperatu
 because their VSD stays put while MA's grows by 120 mV from 0 to 85 C. The OTA's xm2 is
 6 % wider than xm1, and the offset that this builds in raises the branch current by 5 %
 and tilts it up with temperature by the same amount. The narrower output units take the
-5 % back, so the outputs drift by at most 0.16 %.
+5 % back, so the outputs drift by at most 0.16 % at the three sign-off corners with the
+2/1 um load; the drift is larger at low supply and with a next-stage input near 0.75 V.
 
 Zero current is a second stable state. A start-up cell therefore kicks the mirror gate
 at every wake and on a VDD ramp, senses against a replica of Rb when the npn conduct, and
@@ -49,8 +50,8 @@ falls through VDD/2, a pre-pull of 7 to 14 uA takes the mirror gate to just abov
 units' threshold, and a weaker kick then pulls it on until the npn carry 20 % of the
 branch current. The OTA then settles the loop. The outputs rise to at most 1.09 times
 their final current at the corners and 1.18 at the crossings, and are within 1 % of
-their final value 0.47 to 0.71 us after the PD edge. The same sense starts the block when
-VDD ramps up with PD held low.
+their final value 0.47 to 0.71 us after the PD edge at the three sign-off corners. The
+same sense starts the block when VDD ramps up with PD held low.
 
 Through a step of VDD over its whole range in 100 ns the outputs move by at most 6.4 %,
 and they are back within 1 % 0.23 to 0.27 us after the step begins, at the corners and
@@ -65,8 +66,7 @@ form, steps of 10 % and 20 % of VDD, doc/failures.rst).
 Unless stated, the conditions are the three sign-off corners below, each output loaded
 by a diode-connected NMOS (2/1 um) and 200 fF, and PD driven by the kit's sg13g2_buf_1
 through 1 kOhm and 20 fF. Typical is the tt corner. Min and max cover the three corners
-and, where named, the crossings of doc/crossings.rst, which pair the MOS corners with
-the other passive corner, temperature and supply.
+and, where named, the crossings: the pairings listed in doc/crossings.rst.
 
 | Corner | MOS | Passives and npn | VDD | Temperature |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ the other passive corner, temperature and supply.
 | Excursion of IOUT0 through supply steps over 1.08 to 1.32 V, 100 ns edges | corners and crossings | 5.57 | 6.04 | 6.35 | % | X, R19, R22 |
 | Supply step to IOUT0 back within 1 % | corners and crossings | 0.23 | 0.24 | 0.27 | us | X, R19, R22 |
 | Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.47 | 0.68 | 0.71 | us | X, R19 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.54 | | 0.84 | us | X, R19, R22 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA; at slow MOS with worst-case passives, 85 C and 1.08 V, which the crossings leave out, the wake misses the 1 us stretch and stays inside 2 us | 0.54 | | 0.84 | us | X, R19, R22 |
 | Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.42 | | 0.71 | us | X, R24 |
 | Peak output current during a wake | corners | 10.0 | 10.5 | 11.2 | uA | X, R19 |
 | Peak output current over its final value | corners | 1.01 | 1.05 | 1.09 | | X, R19 |
