@@ -201,4 +201,20 @@ for n in range(steps_y + 1):
         drawing.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 drawing.label("Metal2", "VSS", ring_left + 0.5, ring_bottom + 0.5)
 
+# Tie the substrate beside the pair, one strip on each side at the same distance
+# The ring is over 20 um from part of each pair row's left finger (LU.b). A strip on each
+# side keeps the quad's surroundings the same for xm1 and xm2. Each strip spans both pair
+# rows and joins its side of the ring in Metal1 between them.
+pair_sites = [site for site in sites if site["row"] in ("pair_low", "pair_high")]
+pair_left = min(site["x"] for site in pair_sites)
+pair_right = max(site["x"] + finger_size(site["name"])[3] for site in pair_sites)
+pair_bottom = min(site["y"] for site in pair_sites)
+pair_top = max(site["y"] + fingers[site["name"]][1] for site in pair_sites)
+bridge_y = (rows[1]["top"] + min(site["y"] for site in sites if site["row"] == "pair_high")) / 2
+pair_tap = drawing.pcell("ptap1", w="1u", l="%.2fu" % (pair_top - pair_bottom))
+for tap_x, ring_x in ((pair_left - 2.0, ring_left + 0.5), (pair_right + 1.0, ring_right + 0.5)):
+    drawing.place(pair_tap, tap_x, pair_bottom)
+    drawing.box("Metal1", min(ring_x, tap_x + 0.5), bridge_y - 0.25,
+                max(ring_x, tap_x + 0.5), bridge_y + 0.25)
+
 drawing.write(gds_path)

@@ -485,6 +485,19 @@ p_y = n_y + nesting_distance(n_row, p_row)
 n_right, _ = draw_row("low", n_row, 0.0, n_y, "down")
 p_right, _ = draw_row("high", p_row, 0.0, p_y, "up")
 box("ThickGateOx", -0.62, n_y - 0.62, max(n_right, p_right) + 0.62, p_y + 0.62)
+
+# Tie the substrate under the middle of each long NMOS of the N row, at the channel's top
+# The row's own taps leave the middle of a 40 um channel over 20 um away (LU.b). The tap
+# keeps the TGO.b space below the ThickGateOx and drops to VSS like the row's taps, from a
+# Metal2 pad, because the VSS track can lie just under it and a bare drop would then be
+# under the Metal2 minimum area (M2.d).
+for item, x in zip(n_row, row_layout(n_row, 0.0)[0]):
+    if item.get("kind") == "nmosHV" and item_width(item) > 20.0:
+        tap_x = snap(x + item_width(item) / 2 - 0.5)
+        tap_y = n_y - 0.62 - 0.4 - 1.0
+        drawing.place(drawing.pcell("ptap1", w="1u", l="1u"), tap_x, tap_y)
+        via(tap_x + 0.5, tap_y + 0.5, "Metal1", "Metal2")
+        add_terminal("low", "VSS", "Metal2", tap_x + 0.5, tap_y + 0.5)
 high_bottom = p_y + 0.9
 high_top = high_bottom + span(len(high_nets), high_nets)
 
@@ -572,6 +585,12 @@ box("Metal1", load_tap_x + 0.5, load_y0 + 0.35, load_x + 0.23, load_y0 + 0.65)
 cut("Via1", load_tap_x + 0.5, load_y0 + 0.5)
 add_terminal("high", "VSS", "Metal2", load_tap_x + 0.5, load_y0 + 0.5)
 load_top = load_y0 + (len(load_column) - 1) * load_pitch + 1.0
+
+# Tie the substrate across the column's top as well, in Metal1 to the top dummy's tie
+# The tap at the bottom left leaves the fingers' right ends over 20 um from a tie (LU.b).
+load_cap_y = load_top + 0.75 + 0.4
+drawing.place(drawing.pcell("ptap1", w=f"{load_l + 0.68:.2f}u", l="1u"), load_x, load_cap_y)
+box("Metal1", load_x + 0.07, load_top + 0.2, load_x + load_l + 0.61, load_cap_y + 0.5)
 box("ThickGateOx", load_tap_x - 0.3, load_y0 - 0.62, load_x + load_l + 0.68 + 0.62, load_top + 0.62)
 
 # Place the replica row beside the load column, its ends at the bottom
