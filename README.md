@@ -98,7 +98,7 @@ VG overshoots its rest after the kick lets go, because VA and the replica's tap 
 branch current by 40 to 50 ns. The output units follow VG only through their gate
 filter (27 ns in the 1.2 V block, 54 ns in the variant), so the outputs peak at 1.09
 times their final current at the corners and 1.18 at the crossings in the 1.2 V block
-(R19 and R22 of the datasheet) and 1.39 at the variant's corners (R28), against 1.36 and
+(R35 and R22 of the datasheet) and 1.39 at the variant's corners (R36), against 1.36 and
 1.88 at the corners without it. Below the filter's pole its capacitance hangs on VG and
 slows the loop, so the variant's OTA drives its output with twice the current it had, to
 keep the loop near 1.5 MHz. The variant's bank also carries 1.7 pF on VG in place of
@@ -156,7 +156,7 @@ mirror, OTA and start-up cell read as they did before the output filter was draw
 | Cell | Size | Area | Wiring | Arrangement | Own check before writing |
 |---|---|---|---|---|---|
 | sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | 39.9 fF | fingers of 8/2 um in one row D A B C B A D inside an ntap ring on VDD, gates on a Metal2 VG line, each drain net on its own Metal3 track; the 1 pF cap_cmim beside the row | two fingers each of MA and MB, one of MC, a dummy at each end, one centroid for MA, MB and MC |
-| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | 108.1 fF | the input pair as a quad (xm1 xm2 over xm2 xm1), the tail mirror and the PMOS load each as an ABBA row with end dummies, an ntap over the load, a ptap ring | finger counts, and one centroid for each pair (the quad in both axes) |
+| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | 109.2 fF | the input pair as a quad (xm1 xm2 over xm2 xm1), the tail mirror and the PMOS load each as an ABBA row with end dummies, an ntap over the load, a ptap ring, and a ptap strip on each side of the pair, both at the same distance, joined to the ring in Metal1 | finger counts, and one centroid for each pair (the quad in both axes) |
 | sbg_startup | 197.57 by 107.66 um | 21270 um2 | 837.8 fF | the eighteen long kick segments in a row at the left, then the keep row, the NMOS and PMOS rows facing one channel, and a band with the eight short kick segments and the 32 replica segments, each resistor row with a dummy at each end; rows end at Metal4 columns on the right, and taps sit about every 35 um | fingers and segments against the schematic, the tap's halves side by side, one centroid for the comparator pair and for its load, and no two nets' drops meeting in a channel |
 | sbg_outbank | 64.82 by 23.85 um | 1546.0 um2 | 67.2 fF | fingers of 7.55/2 um in one row D 0 1 2 3 3 2 1 0 D inside an ntap ring, gates on a Metal2 VGO line out to Cf at the right, each output on its own Metal3 track; Rf's three segments above the row in the ring's NWell | two fingers of each output, a dummy at each end, every output's centroid on the row's centre, and Rf's segments against the schematic |
 
@@ -203,13 +203,13 @@ the script's own check stops it before a GDS is written.
 The variant's four blocks of its own are drawn the same way, in thick-oxide PCells
 (pmosHV and nmosHV) under one ThickGateOx box for each group of neighbours. Sizes, wiring
 and the block rows are the figures of `signoff run signoff/sbg_blocks_hv.toml` in the run
-of the Results below (R27 of the datasheet), SIGNOFF PASS.
+of the Results below (R34 of the datasheet), SIGNOFF PASS.
 
 | Cell | Size | Area | Wiring | Arrangement | Own check before writing |
 |---|---|---|---|---|---|
 | sbg_mirror_hv | 113.32 by 30.70 um | 3478.9 um2 | 111.7 fF | drawn by scripts/draw_mirror.py (`-rd cell=sbg_mirror_hv`): 22 fingers of 8/2 um in one row that reads the same from both ends, D A B C A B A B C A B B A C B A B A C B A D, in an ntap ring, with the 1 pF cap_cmim beside it | eight fingers each of MA and MB, four of MC, a dummy at each end, one centroid for MA, MB and MC |
 | sbg_ota_hv | 102.10 by 118.84 um | 12133 um2 | 709.3 fF | the pair as a cross-coupled quad of 8-finger PCells (D A B D under D B A D), xm1's fingers 5.075 um against xm2's 5.0 um; the loads (D A B B A A D B B A B A D), mirrors, cascodes and PMOS mirror each in one interdigitated row with end dummies; R3 and R4, R5 and R6, R7 and R8 in ABBA rows with end dummies, the tail resistor in a row of its own; an NWell with an ntap ring over the PMOS rows and a ptap ring with bars across the block | every device's model, size, fingers and nets against the schematic, each resistor chain walked end to end, one centroid for each pair, the interleave of each resistor pair, and no two nets' vertical wires touching |
-| sbg_startup_hv | 114.77 by 77.97 um | 8948.6 um2 | 587.1 fF | two rows of MOS that nest into each other between two channels, the comparator pair D A B B A D in its own well on ctail and its loads as a stacked D A B B A D, the copy as one PCell of four 8 um fingers, the replica's 32 segments with the tap's halves in one row with end dummies, the long kick segments across the bottom and the short ones in an island, both in NWells on VDD | every MOS and rppd against the schematic, the copy's finger width against MA's, one centroid for the pair and for the loads, the tap's halves side by side, the kick chain over VDD, and NWell spacing between nets |
+| sbg_startup_hv | 114.77 by 77.97 um | 8948.6 um2 | 587.2 fF | two rows of MOS that nest into each other between two channels, the comparator pair D A B B A D in its own well on ctail and its loads as a stacked D A B B A D, the copy as one PCell of four 8 um fingers, the replica's 32 segments with the tap's halves in one row with end dummies, the long kick segments across the bottom and the short ones in an island, both in NWells on VDD; ptaps in the N and P rows, one more under the middle of the 40 um xvp at the top of the first channel, one beside the load column's bottom finger and one across its top | every MOS and rppd against the schematic, the copy's finger width against MA's, one centroid for the pair and for the loads, the tap's halves side by side, the kick chain over VDD, and NWell spacing between nets |
 | sbg_outbank_hv | 81.40 by 74.24 um | 6043.1 um2 | 198.9 fF | two rows of 18 fingers, each D 0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 0 D, mirrored about the centre line with the four output tracks between them; Rf upright in the ring's NWell at the left, Cg and Cf side by side below | finger counts and widths, Rf's segments and the filter's nets against the schematic, the dummies, every output's centroid on the array's centre in both axes |
 
 | sbg_mirror_hv | sbg_outbank_hv |
@@ -261,10 +261,10 @@ sbg_core and the block's four others as extracted), with the top's estimated loa
 between them. core_current is the drawn core alone in signoff/sbg_core.toml, and the block
 rows above are in signoff/sbg_blocks.toml and signoff/sbg_blocks_hv.toml. The 1.2 V
 block's figures come from `signoff run` of signoff/skybiasgen.toml and
-signoff/sbg_blocks.toml in the work trees of commits c97cea1 and 274145e, whose circuits
-and testbenches are the same (R19 and R20 of the datasheet), and the variant's from R27 and
-R28. Each run ended in SIGNOFF PASS. sbg_core and its figures are unchanged since the
-datasheet's R2. doc/datasheet.md holds the same figures with the crossings, the noise and
+signoff/sbg_blocks.toml in work trees whose circuits, drawing scripts and testbenches
+equal those of commit f52680c (R35 and R33 of the datasheet), and the variant's from R36
+and R34 in the same way. Each run ended in SIGNOFF PASS. sbg_core and its figures are
+unchanged since the datasheet's R2. doc/datasheet.md holds the same figures with the crossings, the noise and
 the model's coefficients.
 
 signoff's own table and values.csv label the rows of both whole-block configurations
@@ -283,10 +283,10 @@ ff_hot (ff MOS, best-case passives and npn, 1.32 V, 85 C).
 | Peak output current in a wake over its final value (wakeup_peak, own row) | 1.5 (1.2 stretch) | 1.05 | 1.09 | 1.01 |
 | Drift over 0 to 85 C (drift, drift_flat own row) | 2.5 % (0.3 % own row, 1 % stretch at tt) | 0.038 % | 0.157 % | 0.117 % |
 | Line, VDD 1.08 to 1.32 V (line) | 1.5 % | 0.43 % | 0.52 % | 0.23 % |
-| Supply steps over 1.08 to 1.32 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 6.04 % | 6.35 % | 5.57 % |
+| Supply steps over 1.08 to 1.32 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 6.04 % | 6.36 % | 5.58 % |
 | Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.24 us | 0.24 us | 0.25 us |
 | Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0101 | | |
-| Phase margin (phase_margin) | 50 deg | 75.6 deg | 76.2 deg | 75.5 deg |
+| Phase margin (phase_margin) | 50 deg | 75.9 deg | 76.1 deg | 76.0 deg |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 60.8 nA |
 | Active current less outputs (active_current) | 50 uA at tt | 40.1 uA | | |
 | Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.01 uA | 9.16 uA | 11.08 uA |
@@ -310,11 +310,21 @@ that the filter moves have changed: the wake-up took 0.49, 0.63 and 0.43 us and 
 1.27, 1.36 and 1.18, the imbalanced wake took 0.63 us, the phase margin read 66.5,
 66.1 and 68.2 deg, and supply steps moved IOUT0 by 6.0 to 6.7 % for 0.18 to 0.20 us (the
 supply-step testbench on the tree of d1c5df6). The filter's capacitance hangs on VG
-below its pole, so the loop now crosses at 1.35 to 1.61 MHz (loop testbench; 1.56 MHz at
-tt against 1.84 MHz before), and the wake settles a little slower at tt and ss_cold. The mismatch
+below its pole, so the loop now crosses at 1.30 to 1.63 MHz (loop testbench, R35; 1.54 MHz
+at tt against 1.84 MHz before), and the wake settles a little slower at tt and ss_cold. The mismatch
 moved from 0.0113 to 0.0101 because the bank's new devices change what the fixed seeds
 draw. The other figures moved in their last digit at most (the drift at ff_hot from 0.118
 to 0.117 %, the model's error at tt from 0.0008 to 0.0007 %).
+
+R35 differs from R19, whose OTA had no ptap strips beside its pair, in the loop, the
+supply steps and the model's fourth digits alone. The strips add 0.1 to 0.3 fF to each of
+the OTA's signal nets in its extraction. R19's phase margin read 75.6, 76.2 and 75.5 deg
+and its crossing 1.35 to 1.61 MHz (75.5 deg at 1.35 MHz at ff_hot again in `signoff sim
+signoff/skybiasgen.toml loop --corner ff_hot` on commit f8c5309). In that run and in
+R35's at ff_hot IOUT0 reads 11.0806 uA at the loop's operating point, and the loop gain at
+10 Hz 32.67 dB against 32.37 dB, so the operating point that the loop testbench's 500 us
+transient reaches differs a little; what differs was not looked into. R19's supply steps
+moved IOUT0 by 6.35 and 5.57 % at ss_cold and ff_hot.
 
 ### What moved between the schematic blocks and their extractions
 
@@ -353,7 +363,7 @@ same supply.
 | Supply steps over 2.97 to 3.63 V, 100 ns edges, worst excursion of IOUT0 (supply_step_excursion, own row) | 20 % (10 % stretch) | 6.50 % | 7.01 % | 6.09 % |
 | Supply steps, back within 1 % (supply_step_recovery, own row) | 1 us | 0.31 us | 0.33 us | 0.30 us |
 | Mismatch, IOUT0, 30 samples (mismatch) | sigma/mean 0.02 | 0.0145 | | |
-| Phase margin (phase_margin) | 50 deg | 71.2 deg | 68.5 deg | 71.0 deg |
+| Phase margin (phase_margin) | 50 deg | 69.3 deg | 68.5 deg | 71.0 deg |
 | Power-down current (pd_current) | 100 nA at ff_hot | | | 7.3 nA |
 | Active current less outputs (active_current) | 50 uA at tt | 42.8 uA | | |
 | Start-up on a 100 us VDD ramp, PD low (startup) | 8.5 to 11.5 uA | 10.07 uA | 9.19 uA | 11.12 uA |
@@ -373,6 +383,15 @@ hv_ota_inputs_swapped (the OTA's inputs swapped in the top) is caught on iout_ty
 hv_filter_shorted (the bank's gate line and Cf wired to VG in the schematic and in the
 layout script, which shorts Rf) on wakeup_peak. The row startup_hot_low keeps the case in
 which the crossing runs found the variant locked at 143 uA.
+
+R36 differs from R28, whose start-up cell had no ptaps under xvp and across the load
+column, in the phase margin at tt and the model testbench's tau alone. R28 read 71.2 deg
+at 1.41 MHz at tt, and so did `signoff sim signoff/skybiasgen_hv.toml loop --corner tt` on
+commit f8c5309, against R36's 69.3 deg at 1.54 MHz. The two extractions of the cell differ
+by under 0.01 fF on VG. In that run and in R36's at tt IOUT0 reads 10.065 uA at the loop's
+operating point, and the loop gain at 10 Hz 77.08 dB against 77.80 dB, so the operating
+point that the loop testbench's 500 us transient reaches differs; what differs was not
+looked into. R28's tau read 142.0 and 118.8 ns at tt and ff_hot.
 
 ### What moved between the variant's schematic blocks and their extractions
 

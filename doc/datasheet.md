@@ -76,39 +76,39 @@ and, where named, the crossings: the pairings listed in doc/crossings.rst.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.16 | 10.01 | 11.08 | uA | X, R19 |
-| Output current, each output | corners and crossings | 9.14 | 10.01 | 11.11 | uA | X, R19, R22 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | X, R19, R22 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.0 | | % | X, R19 |
+| Output current, each output | corners | 9.16 | 10.01 | 11.08 | uA | X, R35 |
+| Output current, each output | corners and crossings | 9.14 | 10.01 | 11.11 | uA | X, R35, R22 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +11.0 | % | X, R35, R22 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-3.0 | | % | X, R35 |
 | Output current with mismatch | ss MOS, worst-case passives, 0 C, 1.08 V, 30 seeds, every output | 8.90 | | 9.38 | uA | X, R22 |
 | Output current against load voltage | tt, load diode at 0.35 V and at 0.76 V | 9.85 | | 10.03 | uA | X, R22 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.038 | 0.038 | 0.157 | % | X, R19 |
-| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.23 | 0.43 | 0.52 | % | X, R19 |
-| Excursion of IOUT0 through supply steps over 1.08 to 1.32 V, 100 ns edges | corners and crossings | 5.57 | 6.04 | 6.35 | % | X, R19, R22 |
-| Supply step to IOUT0 back within 1 % | corners and crossings | 0.23 | 0.24 | 0.27 | us | X, R19, R22 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.47 | 0.68 | 0.71 | us | X, R19 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA; at slow MOS with worst-case passives, 85 C and 1.08 V, which the crossings leave out, the wake misses the 1 us stretch and stays inside 2 us | 0.54 | | 0.84 | us | X, R19, R22 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.038 | 0.038 | 0.157 | % | X, R35 |
+| Line, (max - min) / Iout over 1.08 to 1.32 V | corners | 0.23 | 0.43 | 0.52 | % | X, R35 |
+| Excursion of IOUT0 through supply steps over 1.08 to 1.32 V, 100 ns edges | corners and crossings | 5.57 | 6.04 | 6.36 | % | X, R35, R22 |
+| Supply step to IOUT0 back within 1 % | corners and crossings | 0.23 | 0.24 | 0.27 | us | X, R35, R22 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.47 | 0.68 | 0.71 | us | X, R35 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA; at slow MOS with worst-case passives, 85 C and 1.08 V, which the crossings leave out, the wake misses the 1 us stretch and stays inside 2 us | 0.54 | | 0.84 | us | X, R35, R22 |
 | Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.42 | | 0.71 | us | X, R24 |
-| Peak output current during a wake | corners | 10.0 | 10.5 | 11.2 | uA | X, R19 |
-| Peak output current over its final value | corners | 1.01 | 1.05 | 1.09 | | X, R19 |
+| Peak output current during a wake | corners | 10.0 | 10.5 | 11.2 | uA | X, R35 |
+| Peak output current over its final value | corners | 1.01 | 1.05 | 1.09 | | X, R35 |
 | Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.00 | | 1.18 | | X, R22 |
 | Peak output current over its final value | corners with Rf 15 % short and 15 % long | 1.00 | | 1.11 | | X, R24 |
-| Output current after a 100 us VDD ramp, PD low | corners | 9.16 | 10.01 | 11.08 | uA | X, R19 |
-| Phase margin of the core loop | corners | 75.5 | 75.6 | 76.2 | deg | X, R19 |
+| Output current after a 100 us VDD ramp, PD low | corners | 9.16 | 10.01 | 11.08 | uA | X, R35 |
+| Phase margin of the core loop | corners | 75.9 | 75.9 | 76.1 | deg | X, R35 |
 | Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 73.4 | | 78.1 | deg | X, R22 |
-| Loop unity-gain frequency | corners and the two crossings | 1.13 | 1.56 | 1.90 | MHz | X, R19, R22 |
-| Supply current less the four outputs | corners | 35.8 | 40.1 | 45.0 | uA | X, R19 |
-| Power-down supply current | ff_hot | | | 60.8 | nA | X, R19 |
+| Loop unity-gain frequency | corners and the two crossings | 1.13 | 1.54 | 1.90 | MHz | X, R35, R22 |
+| Supply current less the four outputs | corners | 35.8 | 40.1 | 45.0 | uA | X, R35 |
+| Power-down supply current | ff_hot | | | 60.8 | nA | X, R35 |
 | Power-down supply current | ff_hot with PD from 1.08 V logic | | | 63.7 | nA | X, R22 |
 | Output current noise density, IOUT0 | 1 kHz, corners | 30.9 | 32.4 | 35.1 | pA/rtHz | X, R26 |
 | Output current noise density, IOUT0 | 100 kHz, corners | 5.50 | 5.93 | 6.80 | pA/rtHz | X, R26 |
 | Output current noise density, IOUT0 | 1 MHz, corners | 4.31 | 4.69 | 5.37 | pA/rtHz | X, R26 |
 | Output current noise density, IOUT0 | 10 MHz, corners | 1.65 | 1.75 | 1.89 | pA/rtHz | X, R26 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.7 | | 84.6 | % | X, R19 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.7 | | 84.6 | % | X, R35 |
 | Core reference current, both branches fed equally | corners | 9.14 | 10.00 | 11.02 | uA | L, R2 |
 
 The power-down current at tt and ss_cold is 1.9 nA and 0.1 nA, from the wake runs of the
-model testbench in R19, which start from zero with PD high. The supply current at
+model testbench in R35, which start from zero with PD high. The supply current at
 ss_cold and ff_hot comes from the same runs, at tt from the active_current row. The
 highest peak, 1.18 times the final current, is at ff MOS, 0 C and worst-case passives,
 where it was 1.495 before the output filter.
@@ -174,10 +174,10 @@ in the floorplan below, with 6 um routing channels between its three columns.
 | Part | Size | Area | Source |
 |---|---|---|---|
 | sbg_core | 79.06 by 110.76 um | 8756.7 um2 | L, R2 |
-| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | L, R20 |
-| sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | L, R20 |
-| sbg_startup | 197.57 by 107.66 um | 21270 um2 | L, R20 |
-| sbg_outbank | 64.82 by 23.85 um | 1546.0 um2 | L, R20 |
+| sbg_ota | 47.14 by 50.91 um | 2399.9 um2 | L, R33 |
+| sbg_mirror | 59.32 by 30.70 um | 1821.1 um2 | L, R33 |
+| sbg_startup | 197.57 by 107.66 um | 21270 um2 | L, R33 |
+| sbg_outbank | 64.82 by 23.85 um | 1546.0 um2 | L, R33 |
 | Drawn cells together | | 35794 um2 | |
 | Whole block, floorplan estimate | 353.45 by 115.46 um | 40810 um2, of which 5016 um2 is channels and spare room | |
 
@@ -219,12 +219,12 @@ ipd. Compile it with `openvaf models/skybiasgen.va` and load it in ngspice with
 
 The model testbench fits the coefficients at each corner from the transistors at 5, 25,
 45, 65 and 80 C and compares the model with them at 0, 15, 35, 55, 75 and 85 C. These
-figures come from R19:
+figures come from R35:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.007 | 1.124e-06 | -1.665e-07 | 5.602e-10 | 147.3 | 40.1 | 1.9 | 0.0007 % | 0.039 % |
-| ss_cold | 9.1537 | -1.515e-05 | -5.949e-08 | -5.893e-10 | 153.7 | 35.8 | 0.1 | 0.0005 % | 0.157 % |
+| tt | 10.007 | 1.123e-06 | -1.665e-07 | 5.609e-10 | 147.3 | 40.1 | 1.9 | 0.0007 % | 0.039 % |
+| ss_cold | 9.1537 | -1.515e-05 | -5.948e-08 | -5.893e-10 | 153.7 | 35.8 | 0.1 | 0.0005 % | 0.157 % |
 | ff_hot | 11.074 | 1.486e-05 | -1.433e-07 | 1.352e-09 | 102.4 | 45.0 | 60.8 | 0.0004 % | 0.118 % |
 
 The model's drift lies within 0.0006 points of the transistors' drift over the same
@@ -288,37 +288,37 @@ by two thick-oxide inverters on the same supply through 1 kOhm and 20 fF.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | X, R28 |
-| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | X, R28, R30 |
-| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | X, R28, R30 |
-| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.3 | | % | X, R28 |
+| Output current, each output | corners | 9.19 | 10.07 | 11.12 | uA | X, R36 |
+| Output current, each output | corners and crossings | 9.19 | 10.07 | 11.12 | uA | X, R36, R30 |
+| Spread of the output current over process | corners and crossings, against tt | -8.7 | | +10.4 | % | X, R36, R30 |
+| Output current with mismatch, three sigma | tt, 30 fixed seeds, IOUT0 | | +-4.3 | | % | X, R36 |
 | Output current with mismatch | ss MOS, worst-case passives, 0 C, 2.97 V, 30 seeds, every output | 8.78 | | 9.43 | uA | X, R30 |
 | Output current against load voltage | tt, load diode at 0.76 V and at 1.29 V | 10.05 | | 10.07 | uA | X, R30 |
-| Drift, (max - min) / mean over 0 to 85 C | corners | 0.117 | 0.156 | 0.207 | % | X, R28 |
-| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0084 | 0.0089 | 0.0109 | % | X, R28 |
-| Excursion of IOUT0 through supply steps over 2.97 to 3.63 V, 100 ns edges | corners and crossings | 6.09 | 6.50 | 7.01 | % | X, R28, R30 |
-| Supply step to IOUT0 back within 1 % | corners and crossings | 0.30 | 0.31 | 0.33 | us | X, R28, R30 |
-| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.55 | 0.65 | 0.78 | us | X, R28 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.61 | | 0.83 | us | X, R28, R30 |
+| Drift, (max - min) / mean over 0 to 85 C | corners | 0.117 | 0.156 | 0.207 | % | X, R36 |
+| Line, (max - min) / Iout over 2.97 to 3.63 V | corners | 0.0084 | 0.0089 | 0.0109 | % | X, R36 |
+| Excursion of IOUT0 through supply steps over 2.97 to 3.63 V, 100 ns edges | corners and crossings | 6.09 | 6.50 | 7.01 | % | X, R36, R30 |
+| Supply step to IOUT0 back within 1 % | corners and crossings | 0.30 | 0.31 | 0.33 | us | X, R36, R30 |
+| Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.55 | 0.65 | 0.78 | us | X, R36 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA | 0.61 | | 0.83 | us | X, R36, R30 |
 | Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.54 | | 0.84 | us | X, R31 |
-| Peak output current during a wake | corners | 11.2 | 12.9 | 15.5 | uA | X, R28 |
-| Peak output current over its final value | corners | 1.22 | 1.28 | 1.39 | | X, R28 |
+| Peak output current during a wake | corners | 11.2 | 12.9 | 15.5 | uA | X, R36 |
+| Peak output current over its final value | corners | 1.22 | 1.28 | 1.39 | | X, R36 |
 | Peak output current over its final value | crossings and 30 seeds at ss and 0 C | 1.20 | | 1.30 | | X, R30 |
 | Peak output current over its final value | corners with Rf 15 % short and 15 % long | 1.14 | | 1.48 | | X, R31 |
-| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | X, R28 |
-| Phase margin of the core loop | corners | 68.5 | 71.2 | 71.2 | deg | X, R28 |
+| Output current after a 100 us VDD ramp, PD low | corners, and ff_hot ramped to 2.97 V | 9.19 | 10.07 | 11.12 | uA | X, R36 |
+| Phase margin of the core loop | corners | 68.5 | 69.3 | 71.0 | deg | X, R36 |
 | Phase margin of the core loop | crossings ff at 0 C and ss at 85 C | 66.3 | | 76.1 | deg | X, R30 |
-| Loop unity-gain frequency | corners and the two crossings | 1.08 | 1.41 | 1.72 | MHz | X, R28, R30 |
-| Supply current less the four outputs | corners | 39.1 | 42.8 | 47.3 | uA | X, R28 |
-| Power-down supply current | ff_hot | | | 7.3 | nA | X, R28 |
+| Loop unity-gain frequency | corners and the two crossings | 1.08 | 1.54 | 1.72 | MHz | X, R36, R30 |
+| Supply current less the four outputs | corners | 39.1 | 42.8 | 47.3 | uA | X, R36 |
+| Power-down supply current | ff_hot | | | 7.3 | nA | X, R36 |
 | Output current noise density, IOUT0 | 1 kHz, corners | 11.4 | 12.7 | 13.3 | pA/rtHz | X, R32 |
 | Output current noise density, IOUT0 | 100 kHz, corners | 4.09 | 4.65 | 4.97 | pA/rtHz | X, R32 |
 | Output current noise density, IOUT0 | 1 MHz, corners | 3.58 | 4.04 | 4.37 | pA/rtHz | X, R32 |
 | Output current noise density, IOUT0 | 10 MHz, corners | 1.28 | 1.36 | 1.46 | pA/rtHz | X, R32 |
-| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.0 | | 84.0 | % | X, R28 |
+| Kick release, share of the final branch current | 0 and 85 C, three-sigma shifts summed | 56.0 | | 84.0 | % | X, R36 |
 
 The power-down current at tt and ss_cold is 3.9 nA and 2.4 nA, and the supply current at
-ss_cold and ff_hot 39.1 and 47.3 uA, from the wake runs of the model testbench in R28.
+ss_cold and ff_hot 39.1 and 47.3 uA, from the wake runs of the model testbench in R36.
 The OTA's output branches carry twice the current they had before the output filter, which
 adds 4 uA to the active current. The wake overshoots to 1.22 to 1.39 times the final
 current, as the curve below shows, under the 1.5 of the wakeup_peak row and above the 1.2
@@ -371,10 +371,10 @@ rows.
 | Part | Size | Area | Source |
 |---|---|---|---|
 | sbg_core, shared with the 1.2 V block | 79.06 by 110.76 um | 8756.7 um2 | L, R2 |
-| sbg_ota_hv | 102.10 by 118.84 um | 12133 um2 | L, R27 |
-| sbg_mirror_hv | 113.32 by 30.70 um | 3478.9 um2 | L, R27 |
-| sbg_startup_hv | 114.77 by 77.97 um | 8948.6 um2 | L, R27 |
-| sbg_outbank_hv | 81.40 by 74.24 um | 6043.1 um2 | L, R27 |
+| sbg_ota_hv | 102.10 by 118.84 um | 12133 um2 | L, R34 |
+| sbg_mirror_hv | 113.32 by 30.70 um | 3478.9 um2 | L, R34 |
+| sbg_startup_hv | 114.77 by 77.97 um | 8948.6 um2 | L, R34 |
+| sbg_outbank_hv | 81.40 by 74.24 um | 6043.1 um2 | L, R34 |
 | Drawn cells together | | 39360 um2 | |
 | Whole block, floorplan estimate | 274.56 by 202.81 um | 55684 um2, of which 16324 um2 is channels and spare room | |
 
@@ -404,13 +404,13 @@ The variant's blocks, rendered from their GDS by scripts/render_block.py:
 
 The same module, skybiasgen_va, serves the variant. The model testbench fits it at the
 variant's corners, at the same temperatures as for the 1.2 V block. These figures come
-from R28:
+from R36:
 
 | Corner | I0 (uA) | a1 (1/K) | a2 (1/K2) | a3 (1/K3) | tau (ns) | iactive (uA) | ipd (nA) | Worst error | Model drift |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.065 | 4.997e-06 | -5.634e-07 | 2.873e-10 | 142.0 | 42.8 | 3.9 | 0.0001 % | 0.156 % |
+| tt | 10.065 | 4.997e-06 | -5.634e-07 | 2.873e-10 | 142.3 | 42.8 | 3.9 | 0.0001 % | 0.156 % |
 | ss_cold | 9.2023 | 2.082e-05 | -5.643e-07 | 2.479e-10 | 169.0 | 39.1 | 2.4 | 0.0001 % | 0.117 % |
-| ff_hot | 11.138 | -4.924e-06 | -5.603e-07 | 5.541e-10 | 118.8 | 47.3 | 7.8 | 0.0004 % | 0.207 % |
+| ff_hot | 11.138 | -4.924e-06 | -5.603e-07 | 5.541e-10 | 118.6 | 47.3 | 7.8 | 0.0004 % | 0.207 % |
 
 The model's drift lies within 0.0006 points of the transistors' drift over the same
 eleven temperatures at every corner. Its temperature law is nearly a parabola here,
@@ -449,3 +449,7 @@ comes from the model except in the model's own table.
 | R30 | `make crossings-hv` on the circuits and testbenches of commit 4218b2e, all five blocks extracted, recorded in doc/crossings.rst |
 | R31 | `make rf-spread` on the same circuits and testbenches, recorded in doc/crossings.rst |
 | R32 | `signoff sim signoff/skybiasgen_hv.toml noise` at each corner on the circuits and testbenches of commit 4218b2e |
+| R33 | `signoff run signoff/sbg_blocks.toml` in a work tree whose circuits, drawing scripts and testbenches equal those of commit f52680c, SIGNOFF PASS |
+| R34 | `signoff run signoff/sbg_blocks_hv.toml` in the same way, SIGNOFF PASS |
+| R35 | `signoff run signoff/skybiasgen.toml` in the same way, on all five extractions, SIGNOFF PASS; the 1.2 V block's crossings, Rf spread and noise (R22, R24 and R26) were run on the OTA before the ptap strips beside its pair, and were not repeated |
+| R36 | `signoff run signoff/skybiasgen_hv.toml` in the same way, on all five extractions, SIGNOFF PASS (a first attempt, run beside R33 to R35 on the same eight cores, stopped on signoff's 30-minute time-out in the drift testbench at tt); the variant's crossings, Rf spread and noise (R30, R31 and R32) were run on the start-up cell before its ptaps under xvp and across the load column's top, and were not repeated |
