@@ -87,7 +87,7 @@ and, where named, the crossings: the pairings listed in doc/crossings.rst.
 | Excursion of IOUT0 through supply steps over 1.08 to 1.32 V, 100 ns edges | corners and crossings | 5.57 | 6.04 | 6.36 | % | X, R35, R22 |
 | Supply step to IOUT0 back within 1 % | corners and crossings | 0.23 | 0.24 | 0.27 | us | X, R35, R22 |
 | Wake-up, PD edge to every output within 1 % | corners, two wakes each | 0.47 | 0.68 | 0.71 | us | X, R35 |
-| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA; at slow MOS with worst-case passives, 85 C and 1.08 V, which the crossings leave out, the wake misses the 1 us stretch and stays inside 2 us | 0.54 | | 0.84 | us | X, R35, R22 |
+| Wake-up, PD edge to every output within 1 % | crossings, 30 seeds at ss and 0 C, MB 2.5 mV off MA; at slow MOS with worst-case passives, 85 C and 1.08 V, which the crossings leave out, the wake misses the 1 us stretch and stays inside 2 us (1.018 us from scripts/crossing.tcl on the tree of commit 1d0fcb1, before the ptap strips beside the OTA's pair, not repeated since) | 0.54 | | 0.84 | us | X, R35, R22 |
 | Wake-up, PD edge to every output within 1 % | corners with Rf 15 % short and 15 % long | 0.42 | | 0.71 | us | X, R24 |
 | Peak output current during a wake | corners | 10.0 | 10.5 | 11.2 | uA | X, R35 |
 | Peak output current over its final value | corners | 1.01 | 1.05 | 1.09 | | X, R35 |
@@ -141,20 +141,20 @@ top at 1 kHz, and the channel thermal noise of the OTA and of MB, shaped by the 
 
 ## Curves
 
-Output current against temperature at each corner (R19, the drift testbench, IOUT0):
+Output current against temperature at each corner (R37, the drift testbench, IOUT0):
 
 ![Iout against temperature](plots/iout_temperature.png)
 
-The first wake at each corner (R19, the wakeup testbench, IOUT0), which rises through the
+The first wake at each corner (R37, the wakeup testbench, IOUT0), which rises through the
 output filter with at most 9 % of overshoot:
 
 ![Wake-up](plots/wakeup.png)
 
-Output current against VDD at each corner (R19, the line testbench, IOUT0):
+Output current against VDD at each corner (R37, the line testbench, IOUT0):
 
 ![Iout against VDD](plots/iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R19, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R37, the mismatch testbench):
 
 ![Mismatch spread](plots/mismatch.png)
 
@@ -343,19 +343,19 @@ noise at the four frequencies below is lower than before the filter.
 
 ### Curves
 
-Output current against temperature at each corner (R28, the drift testbench, IOUT0):
+Output current against temperature at each corner (R37, the drift testbench, IOUT0):
 
 ![Iout against temperature, 3.3 V variant](plots/hv_iout_temperature.png)
 
-The first wake at each corner (R28, the wakeup testbench, IOUT0):
+The first wake at each corner (R37, the wakeup testbench, IOUT0):
 
 ![Wake-up, 3.3 V variant](plots/hv_wakeup.png)
 
-Output current against VDD at each corner (R28, the line testbench, IOUT0):
+Output current against VDD at each corner (R37, the line testbench, IOUT0):
 
 ![Iout against VDD, 3.3 V variant](plots/hv_iout_vdd.png)
 
-The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R28, the mismatch testbench):
+The 30 fixed-seed mismatch samples of IOUT0 at tt, sorted (R37, the mismatch testbench):
 
 ![Mismatch spread, 3.3 V variant](plots/hv_mismatch.png)
 
@@ -453,3 +453,4 @@ comes from the model except in the model's own table.
 | R34 | `signoff run signoff/sbg_blocks_hv.toml` in the same way, SIGNOFF PASS |
 | R35 | `signoff run signoff/skybiasgen.toml` in the same way, on all five extractions, SIGNOFF PASS; the 1.2 V block's crossings, Rf spread and noise (R22, R24 and R26) were run on the OTA before the ptap strips beside its pair, and were not repeated |
 | R36 | `signoff run signoff/skybiasgen_hv.toml` in the same way, on all five extractions, SIGNOFF PASS (a first attempt, run beside R33 to R35 on the same eight cores, stopped on signoff's 30-minute time-out in the drift testbench at tt); the variant's crossings, Rf spread and noise (R30, R31 and R32) were run on the start-up cell before its ptaps under xvp and across the load column's top, and were not repeated |
+| R37 | `.ci/run` on a clean clone of commit dd41534, every configuration SIGNOFF PASS, with values.csv of signoff/skybiasgen.toml and signoff/skybiasgen_hv.toml equal to R35's and R36's; `make plots` in that clone wrote the eight curves, of which only the two wakes differ from the files that R19 and R28 had written |
